@@ -5,10 +5,11 @@ export PDK := ihp-sg13g2
 
 .PHONY: all typical sim tests check plots clean
 
-all: netlist
+all: netlist layout
 
 include mk/netlist.mk
 include mk/devices.mk
+include mk/layout.mk
 
 # main job: the whole circuit at typical
 typical: netlist
@@ -31,5 +32,5 @@ check: netlist
 plots:
 	tclsh scripts/plots.tcl
 
-clean: clean-netlist clean-devices
+clean: clean-netlist clean-devices clean-layout
 	rm -rf build/signoff spec

@@ -3,7 +3,11 @@ Coltrac convey: Iz against Ix over the full column current
 .include $ROOT/spice/coltrac.spice
 .include $ROOT/benches/fixture.inc
 
-xdut VDD 0 Y X Z IREF CTL1 CTL0 coltrac
+xdut VDD 0 Y X X X Z IREF CTL1 CTL0 NG NG PG PG D16 D18 VDDT VSST coltrac_core
+
+* TAIL STRAP: three tail units and the mirror input, so IB is three quarters
+Vtail15 VSST 0 0
+Vtail17 VDD VDDT 0
 
 * COLUMN CURRENT INTO X
 Ix 0 XI dc 0
@@ -11,13 +15,13 @@ Rcol XI YS 100meg
 Vxm XI X 0
 
 .control
-save i(vxm) i(vzm) v(x) v(y) i(vdd)
-+ @n.xdut.xcore.xout.xm15a.nsg13_hv_nmos[ids] @n.xdut.xcore.xout.xm15b.nsg13_hv_nmos[ids]
-+ @n.xdut.xcore.xout.xm15c.nsg13_hv_nmos[ids]
+save i(vxm) i(vzm) v(x) v(y) i(vdd) i(vtail15) i(vtail17)
 dc Ix 0 200u 2u
-let ib = @n.xdut.xcore.xout.xm15a.nsg13_hv_nmos[ids] + @n.xdut.xcore.xout.xm15b.nsg13_hv_nmos[ids] + @n.xdut.xcore.xout.xm15c.nsg13_hv_nmos[ids]
+let ib = 0.75 * i(vtail15)
+settype notype ib
 dc Ix 0 -200u -2u
-let ib = @n.xdut.xcore.xout.xm15a.nsg13_hv_nmos[ids] + @n.xdut.xcore.xout.xm15b.nsg13_hv_nmos[ids] + @n.xdut.xcore.xout.xm15c.nsg13_hv_nmos[ids]
+let ib = 0.75 * i(vtail15)
+settype notype ib
 
 write convey.raw dc1.all dc2.all
 .endc

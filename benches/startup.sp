@@ -2,7 +2,11 @@ Coltrac startup: output stage after a 10 us supply ramp
 .param vy=1.6 code=1 ix_ua=0
 .include $ROOT/spice/coltrac.spice
 
-xdut VDD 0 Y X Z IREF CTL1 CTL0 coltrac
+xdut VDD 0 Y X X X Z IREF CTL1 CTL0 NG NG PG PG D16 D18 VDDT VSST coltrac_core
+
+* TAIL STRAPS: three tail units and the mirror input each, so a tail is three quarters
+Vtail15 VSST 0 0
+Vtail17 VDD VDDT 0
 
 * SUPPLY RAMP AND A REFERENCE THAT FOLLOWS IT
 Vdd VDD 0 pwl(0 0 10u {vdd})
@@ -30,12 +34,12 @@ Rcol XI YS 100meg
 Vxm XI X 0
 
 .control
-save @n.xdut.xcore.xout.xm15a.nsg13_hv_nmos[ids] @n.xdut.xcore.xout.xm15b.nsg13_hv_nmos[ids]
-+ @n.xdut.xcore.xout.xm15c.nsg13_hv_nmos[ids] @n.xdut.xcore.xout.xm17a.nsg13_hv_pmos[ids]
-+ @n.xdut.xcore.xout.xm17b.nsg13_hv_pmos[ids] @n.xdut.xcore.xout.xm17c.nsg13_hv_pmos[ids]
+save i(vtail15) i(vtail17) v(x) v(y)
 tran 5n 40u 0 5n uic
-let i15 = @n.xdut.xcore.xout.xm15a.nsg13_hv_nmos[ids] + @n.xdut.xcore.xout.xm15b.nsg13_hv_nmos[ids] + @n.xdut.xcore.xout.xm15c.nsg13_hv_nmos[ids]
-let i17 = @n.xdut.xcore.xout.xm17a.nsg13_hv_pmos[ids] + @n.xdut.xcore.xout.xm17b.nsg13_hv_pmos[ids] + @n.xdut.xcore.xout.xm17c.nsg13_hv_pmos[ids]
-write startup.raw i15 i17
+let i15 = 0.75 * i(vtail15)
+let i17 = 0.75 * i(vtail17)
+settype notype i15 i17
+let vxy = v(x) - v(y)
+write startup.raw i15 i17 vxy
 .endc
 .end

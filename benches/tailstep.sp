@@ -3,7 +3,11 @@ Coltrac tailstep: small current steps into D16 and D18, tail loops closed
 .include $ROOT/spice/coltrac.spice
 .include $ROOT/benches/fixture.inc
 
-xdut VDD 0 Y X X Z IREF CTL1 CTL0 NG NG PG PG D16 D18 coltrac_core
+xdut VDD 0 Y X X X Z IREF CTL1 CTL0 NG NG PG PG D16 D18 VDDT VSST coltrac_core
+
+* TAIL STRAPS: each carries its three tail units and the mirror input
+Vtail17 VDD VDDT 0
+Vtail15 VSST 0 0
 
 * COLUMN CURRENT INTO X
 Ix 0 XI dc {ix_ua*1u}
@@ -15,12 +19,11 @@ Id16 0 D16 pwl(0 0 5u 0 5.01u 0.2u)
 Id18 D18 0 pwl(0 0 15u 0 15.01u 0.2u)
 
 .control
-save @n.xdut.xout.xm15a.nsg13_hv_nmos[ids] @n.xdut.xout.xm15b.nsg13_hv_nmos[ids]
-+ @n.xdut.xout.xm15c.nsg13_hv_nmos[ids] @n.xdut.xout.xm17a.nsg13_hv_pmos[ids]
-+ @n.xdut.xout.xm17b.nsg13_hv_pmos[ids] @n.xdut.xout.xm17c.nsg13_hv_pmos[ids]
+save i(vtail15) i(vtail17)
 tran 2n 25u 0 2n
-let i15 = @n.xdut.xout.xm15a.nsg13_hv_nmos[ids] + @n.xdut.xout.xm15b.nsg13_hv_nmos[ids] + @n.xdut.xout.xm15c.nsg13_hv_nmos[ids]
-let i17 = @n.xdut.xout.xm17a.nsg13_hv_pmos[ids] + @n.xdut.xout.xm17b.nsg13_hv_pmos[ids] + @n.xdut.xout.xm17c.nsg13_hv_pmos[ids]
+let i15 = i(vtail15)
+let i17 = i(vtail17)
+settype notype i15 i17
 write tailstep.raw i15 i17
 .endc
 .end

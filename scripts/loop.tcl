@@ -4,8 +4,8 @@ source [file join $here measure.tcl]
 
 set file [raw::bench_file loop.raw]
 set plots [raw::read $file]
-if {[llength $plots] != 6} {
-    error "loop.raw holds [llength $plots] plots, not two for each of three loops"
+if {[llength $plots] != 8} {
+    error "loop.raw holds [llength $plots] plots, not two for each of four breaks"
 }
 
 # ONE LOOP FROM ITS TWO RUNS
@@ -17,7 +17,7 @@ proc loop_figures {voltage current node probe} {
     measure::phase_margin $freqs $gain
 }
 
-foreach {prefix node probe first} {"" x vtx 0 lower_ nga vtl 2 upper_ pga vtu 4} {
+foreach {prefix node probe first} {"" x vtx 0 xs_ xl vts 2 lower_ nga vtl 4 upper_ pga vtu 6} {
     set result [loop_figures [lindex $plots $first] [lindex $plots $first+1] $node $probe]
     puts [format "%spm_deg = %.2f" $prefix [dict get $result pm_deg]]
     puts [format "%sugb_mhz = %.4f" $prefix [expr {1e-6 * [dict get $result crossover_hz]}]]

@@ -33,3 +33,8 @@ foreach name {i15 i17} {
     set worst [expr {max($worst, $settle)}]
 }
 puts [format "settle_us = %.4f" [expr {1e6 * $worst}]]
+
+# A dead state with every tail off leaves X volts away from Y.
+set offsets [lmap v [raw::vector $plot vxy] {expr {abs($v)}}]
+set vxy [final_value $times $offsets [expr {[lindex $times end] - 5e-6}]]
+puts [format "vxy_end_mv = %.3f" [expr {1e3 * $vxy}]]

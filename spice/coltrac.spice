@@ -1,16 +1,20 @@
 * CORE WITH THE LOOP BREAKS
-* XS is the input stage's sense of X, NGA and PGA the amplifier outputs and NG and
-* PG the mirror gates. The top ties each pair, so the loop bench can break them.
-* D16 and D18 are brought out for the tailstep bench only.
-.subckt coltrac_core VDD VSS Y X XS Z IREF CTL1 CTL0 NGA NG PGA PG D16 D18
-xbias VDD VSS IREF VR VBNC VBP coltrac_bias
-xin VDD VSS Y XS X G IREF VBNC coltrac_input
-xout VDD VSS G X Z VR L U D16 D18 NG PG CTL1 CTL0 IREF VBP coltrac_output
+* X is the output stage's side of the bit-line. XS is the input stage's sense of
+* X and XC the Miller capacitor's X side, NGA and PGA the amplifier outputs and NG
+* and PG the mirror gates. The top ties each group, so the loop bench can break
+* them. D16 and D18 are brought out for the tailstep bench only. VDDT and VSST
+* are the source straps of the tail mirrors, which the top ties to the rails, so
+* that a bench can measure the tail current. IREF runs through the bias block's
+* diode stack, so its pin is the NMOS cascode gate.
+.subckt coltrac_core VDD VSS Y X XS XC Z IREF CTL1 CTL0 NGA NG PGA PG D16 D18 VDDT VSST
+xbias VDD VSS IREF VR VBN VBP VBPC coltrac_bias
+xin VDD VSS Y XS XC G VBN IREF VBP VBPC coltrac_input
+xout VDD VSS G X Z VR L U D16 D18 NG PG CTL1 CTL0 VBN VBP VDDT VSST coltrac_output
 xlower VDD VSS D16 L NGA VBP coltrac_comp_lower
-xupper VDD VSS D18 U PGA IREF coltrac_comp_upper
+xupper VDD VSS D18 U PGA VBN coltrac_comp_upper
 .ends
 
 * TOP
 .subckt coltrac VDD VSS Y X Z IREF CTL1 CTL0
-xcore VDD VSS Y X X Z IREF CTL1 CTL0 NG NG PG PG D16 D18 coltrac_core
+xcore VDD VSS Y X X X Z IREF CTL1 CTL0 NG NG PG PG D16 D18 VDD VSS coltrac_core
 .ends

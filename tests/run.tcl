@@ -262,10 +262,10 @@ test worst-1.2 {largest deviation in either order} -body {
 # LOOP GAIN
 # T = A0 / ((1 + s/p1)(1 + s/p2)) with A0 = 1000, p1 from 1 MOhm and 100 nF, and p2 from
 # the 2 MOhm driver with its own 2 pF and the 30 pF load at the break.
-proc loop_closed_form {} {
+proc loop_closed_form {{load 30e-12}} {
     global pi
     set w1 [expr {1.0 / (1e6 * 100e-9)}]
-    set w2 [expr {1.0 / (2e6 * 32e-12)}]
+    set w2 [expr {1.0 / (2e6 * (2e-12 + $load))}]
     set low 1.0
     set high 1e9
     for {set k 0} {$k < 200} {incr k} {
@@ -521,16 +521,21 @@ test post-1.2 {ac reads a one-pole current gain} -body {
         [relative_off bw_mhz [dict get $figures bw_mhz] 10.0 0.005]
 } -result {{} {}}
 
-test post-1.3 {loop reads the closed-form margin at each of the three probes} -body {
+# Each probe's copy has its own load at the break, so a swapped probe reads another margin.
+test post-1.3 {loop reads the closed-form margin at each of the four probes} -body {
     set figures [post_figures loop.tcl post_loop.cir]
-    figures_off $figures {pm_deg 60.9 lower_pm_deg 60.9 upper_pm_deg 60.9} 1.0
+    set expected {}
+    foreach {name load} {pm_deg 30e-12 xs_pm_deg 60e-12 lower_pm_deg 120e-12 upper_pm_deg 15e-12} {
+        dict set expected $name [lindex [loop_closed_form $load] 0]
+    }
+    figures_off $figures $expected 1.0
 } -result {}
 
 # tau ln 100 after the ramp: 2.303 us for 0.5 us and 1.382 us for 0.3 us.
 test post-1.4 {startup times the slower tail} -body {
     set figures [post_figures startup.tcl post_startup.cir]
     figures_off $figures {settle_us 2.3026 i15_settle_us 2.3026 i17_settle_us 1.3816
-        i15_ua 60.0 i17_ua 62.0} 0.002
+        i15_ua 60.0 i17_ua 62.0 vxy_end_mv 4.0} 0.002
 } -result {}
 
 test post-1.5 {thd reads 1 % third harmonic and a clean source} -body {
@@ -577,6 +582,80 @@ test post-2.2 {every post step refuses a garbled raw file} -body {
         post_refuses $script $rawname non_numeric.txt
     }
 } -result {1 1 1 1 1 1 1}
+
+# OWN RULE CHECK
+source [file join $root scripts gds_layers.tcl]
+source [file join $root scripts rules.tcl]
+
+proc rule_cases {} {
+    global cases
+    set channel [open [file join $cases rules.txt] r]
+    set layouts {}
+    set name ""
+    foreach line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[lindex $line 0] eq "case"} {
+            set name [lindex $line 1]
+            dict set layouts $name {}
+        } else {
+            dict lappend layouts $name $line
+        }
+    }
+    close $channel
+    return $layouts
+}
+
+proc rule_counts {name} {
+    global scratch
+    set folder [file join $scratch rules]
+    file mkdir $folder
+    set path [file join $folder $name.gds]
+    gds::write_boxes $path $name [dict get [rule_cases] $name]
+    rules::check $path $folder
+}
+
+test rules-1.1 {LU.b: N+ within 20 um of a tie passes, beyond it fails} -body {
+    list [dict get [rule_counts lu_kept] lu_b] [expr {[dict get [rule_counts lu_far] lu_b] > 0}]
+} -result {0 1}
+
+test rules-1.2 {LU.b: N+ inside a well is not judged, a tie inside a well does not count} -body {
+    list [dict get [rule_counts lu_in_well] lu_b] [expr {[dict get [rule_counts lu_tie_in_well] lu_b] > 0}]
+} -result {0 1}
+
+test rules-1.3 {Metal1 beside a wide line: 0.20 um fails, 0.23 um passes} -body {
+    list [expr {[dict get [rule_counts m1_close] wide_space] > 0}] [dict get [rule_counts m1_spaced] wide_space]
+} -result {1 0}
+
+test rules-1.4 {Metal1: narrow lines and short runs are not judged} -body {
+    list [dict get [rule_counts m1_narrow] wide_space] [dict get [rule_counts m1_short_run] wide_space]
+} -result {0 0}
+
+test rules-1.5 {Metal2 needs 0.24 um, not Metal1's 0.22 um} -body {
+    list [expr {[dict get [rule_counts m2_close] wide_space] > 0}] [dict get [rule_counts m2_spaced] wide_space]
+} -result {1 0}
+
+test rules-1.6 {Metal3 over 10 um wide and 10 um of run needs 0.6 um} -body {
+    list [expr {[dict get [rule_counts m3_wide_close] wide_space] > 0}] [dict get [rule_counts m3_wide_spaced] wide_space]
+} -result {1 0}
+
+test rules-1.7 {TopMetal2 needs 5 um only over a run above 50 um} -body {
+    list [expr {[dict get [rule_counts tm2_close] wide_space] > 0}] [dict get [rule_counts tm2_spaced] wide_space] \
+        [dict get [rule_counts tm2_short_run] wide_space]
+} -result {1 0 0}
+
+test rules-2.1 {the rule check refuses a missing, empty or garbled layout} -body {
+    global scratch cases
+    set empty [file join $scratch empty.gds]
+    close [open $empty w]
+    set garbled [file join $scratch garbled.gds]
+    file copy -force [file join $cases non_numeric.txt] $garbled
+    lmap path [list [file join $scratch none.gds] $empty $garbled] {
+        catch {rules::check $path}
+    }
+} -result {1 1 1}
 
 # SUMMARY
 set passed $::tcltest::numTests(Passed)

@@ -4,54 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {VBP MIRROR} 80 -520 0 0 0.4 0.4 {}
-T {VBP diode} 90 -355 0 0 0.25 0.25 {}
-T {feeds cascode diodes} 470 -355 0 0 0.25 0.25 {}
-T {IREF MIRROR} -160 -260 0 0 0.4 0.4 {}
-T {IREF diode, 10 uA} -170 -35 0 0 0.25 0.25 {}
-T {half of IREF into VBP} 230 -35 0 0 0.25 0.25 {}
-T {CASCODE GATE} 500 -290 0 0 0.4 0.4 {}
-T {cascode gate two Vgs up} 470 -175 0 0 0.25 0.25 {}
-T {cascode gate two Vgs up} 470 -35 0 0 0.25 0.25 {}
-T {VR DIVIDER} 680 -520 0 0 0.4 0.4 {}
-T {3 uA divider, matched pair} 715 -390 0 0 0.25 0.25 {}
-T {3 uA divider, matched pair} 715 -115 0 0 0.25 0.25 {}
-T {VR filter below 1 us} 1090 -175 0 0 0.25 0.25 {}
-T {WIRE LOADS (ESTIMATES)} -160 100 0 0 0.4 0.4 {}
-N -20 -200 -20 -140 {lab=IREF}
-N -20 -140 -20 -110 {lab=IREF}
-N 100 -140 -20 -140 {lab=IREF}
-N 100 -140 100 -80 {lab=IREF}
-N 20 -80 100 -80 {lab=IREF}
-N 100 -80 180 -80 {lab=IREF}
-N 260 -400 340 -400 {lab=VBP}
-N 340 -400 420 -400 {lab=VBP}
-N 340 -400 340 -340 {lab=VBP}
-N 340 -340 220 -340 {lab=VBP}
-N 220 -370 220 -340 {lab=VBP}
-N 220 -340 220 -110 {lab=VBP}
-N 460 -370 460 -310 {lab=VBNC}
-N 460 -310 460 -280 {lab=VBNC}
-N 460 -310 540 -310 {lab=VBNC}
-N 460 -280 460 -250 {lab=VBNC}
-N 400 -280 460 -280 {lab=VBNC}
-N 400 -280 400 -220 {lab=VBNC}
-N 400 -220 420 -220 {lab=VBNC}
-N 460 -190 460 -140 {lab=NC2}
-N 460 -140 460 -110 {lab=NC2}
-N 400 -140 460 -140 {lab=NC2}
-N 400 -140 400 -80 {lab=NC2}
-N 400 -80 420 -80 {lab=NC2}
-N 700 -300 700 -250 {lab=VR}
-N 700 -250 700 -200 {lab=VR}
-N 700 -250 1060 -250 {lab=VR}
 C {iopin.sym} -400 -520 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -490 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -400 -440 0 0 {name=p3 lab=IREF}
-C {opin.sym} -400 -410 0 0 {name=p4 lab=VR}
-C {opin.sym} -400 -380 0 0 {name=p5 lab=VBNC}
-C {opin.sym} -400 -350 0 0 {name=p6 lab=VBP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -80 0 1 {name=MN0
+C {iopin.sym} -400 -460 0 0 {name=p3 lab=IREF}
+C {opin.sym} -400 -430 0 0 {name=p4 lab=VR}
+C {opin.sym} -400 -400 0 0 {name=p5 lab=VBN}
+C {opin.sym} -400 -370 0 0 {name=p6 lab=VBP}
+C {opin.sym} -400 -340 0 0 {name=p7 lab=VBPC}
+T {IREF STACK} -160 -300 0 0 0.4 0.4 {}
+T {IREF runs through both diodes} -170 -270 0 0 0.25 0.25 {}
+T {top node is the NMOS cascode gate} -170 -250 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -180 0 0 {name=MC
 l=4u
 w=40u
 ng=4
@@ -59,7 +22,27 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -80 0 0 {name=MN1
+C {lab_pin.sym} -20 -180 0 0 {name=l1 lab=IREF}
+C {lab_pin.sym} 20 -210 0 1 {name=l2 lab=IREF}
+C {lab_pin.sym} 20 -150 0 1 {name=l3 lab=VBN}
+C {lab_pin.sym} 20 -180 0 1 {name=l4 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -40 0 0 {name=MN0
+l=4u
+w=40u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -20 -40 0 0 {name=l5 lab=VBN}
+C {lab_pin.sym} 20 -70 0 1 {name=l6 lab=VBN}
+C {lab_pin.sym} 20 -10 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 20 -40 0 1 {name=l8 lab=VSS}
+T {IREF diode, 10 uA} 60 -40 0 0 0.25 0.25 {}
+T {NMOS CASCODE MIRROR} 280 -300 0 0 0.4 0.4 {}
+T {half of IREF into VBP} 300 -100 0 0 0.25 0.25 {}
+T {drain held one Vgs up} 300 -250 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 -180 0 0 {name=MN1C
 l=4u
 w=20u
 ng=2
@@ -67,12 +50,24 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=IREF}
-C {lab_pin.sym} -20 -80 0 0 {name=l2 lab=VSS}
-C {lab_pin.sym} -20 -50 0 0 {name=l3 lab=VSS}
-C {lab_pin.sym} 220 -80 0 1 {name=l4 lab=VSS}
-C {lab_pin.sym} 220 -50 0 1 {name=l5 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 -400 0 1 {name=MP0
+C {lab_pin.sym} 240 -180 0 0 {name=l9 lab=IREF}
+C {lab_pin.sym} 280 -210 0 1 {name=l10 lab=VBP}
+C {lab_pin.sym} 280 -150 0 1 {name=l11 lab=N1C}
+C {lab_pin.sym} 280 -180 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 -40 0 0 {name=MN1
+l=4u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 240 -40 0 0 {name=l13 lab=VBN}
+C {lab_pin.sym} 280 -70 0 1 {name=l14 lab=N1C}
+C {lab_pin.sym} 280 -10 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 280 -40 0 1 {name=l16 lab=VSS}
+T {VBP} 280 -520 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 -420 0 0 {name=MP0
 l=4u
 w=40u
 ng=4
@@ -80,41 +75,52 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 440 -400 0 0 {name=MPC
+C {lab_pin.sym} 240 -420 0 0 {name=l17 lab=VBP}
+C {lab_pin.sym} 280 -450 0 1 {name=l18 lab=VDD}
+C {lab_pin.sym} 280 -390 0 1 {name=l19 lab=VBP}
+C {lab_pin.sym} 280 -420 0 1 {name=l20 lab=VDD}
+T {VBP diode, 5 uA} 300 -470 0 0 0.25 0.25 {}
+T {PMOS CASCODE GATE} 560 -520 0 0 0.4 0.4 {}
+T {two Vsg down at 2.5 uA} 580 -490 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 540 -420 0 0 {name=MPP1
 l=4u
-w=40u
-ng=4
+w=20u
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -430 0 0 {name=l6 lab=VDD}
-C {lab_pin.sym} 220 -400 0 0 {name=l7 lab=VDD}
-C {lab_pin.sym} 460 -430 0 1 {name=l8 lab=VDD}
-C {lab_pin.sym} 460 -400 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} 340 -340 0 1 {name=l10 lab=VBP}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 -220 0 0 {name=MC2
+C {lab_pin.sym} 520 -420 0 0 {name=l21 lab=PP}
+C {lab_pin.sym} 560 -450 0 1 {name=l22 lab=VDD}
+C {lab_pin.sym} 560 -390 0 1 {name=l23 lab=PP}
+C {lab_pin.sym} 560 -420 0 1 {name=l24 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 540 -300 0 0 {name=MPP2
 l=4u
 w=20u
 ng=2
 m=1
-model=sg13_hv_nmos
+model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 -80 0 0 {name=MC3
+C {lab_pin.sym} 520 -300 0 0 {name=l25 lab=VBPC}
+C {lab_pin.sym} 560 -330 0 1 {name=l26 lab=PP}
+C {lab_pin.sym} 560 -270 0 1 {name=l27 lab=VBPC}
+C {lab_pin.sym} 560 -300 0 1 {name=l28 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 -40 0 0 {name=MNP
 l=4u
-w=20u
-ng=2
+w=10u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 540 -310 0 1 {name=l11 lab=VBNC}
-C {lab_pin.sym} 460 -220 0 1 {name=l12 lab=VSS}
-C {lab_pin.sym} 400 -140 0 0 {name=l13 lab=NC2}
-C {lab_pin.sym} 460 -80 0 1 {name=l14 lab=VSS}
-C {lab_pin.sym} 460 -50 0 1 {name=l15 lab=VSS}
-C {sg13g2_pr/rhigh.sym} 700 -330 0 0 {name=R1
+C {lab_pin.sym} 520 -40 0 0 {name=l29 lab=VBN}
+C {lab_pin.sym} 560 -70 0 1 {name=l30 lab=VBPC}
+C {lab_pin.sym} 560 -10 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 560 -40 0 1 {name=l32 lab=VSS}
+T {quarter of IREF} 600 -40 0 0 0.25 0.25 {}
+T {VR DIVIDER} 860 -520 0 0 0.4 0.4 {}
+C {sg13g2_pr/rhigh.sym} 880 -330 0 0 {name=R1
 w=1u
 l=380u
 model=rhigh
@@ -123,7 +129,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/rhigh.sym} 700 -170 0 0 {name=R2
+C {lab_pin.sym} 880 -360 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 880 -300 0 1 {name=l34 lab=VR}
+C {sg13g2_pr/rhigh.sym} 880 -170 0 0 {name=R2
 w=1u
 l=380u
 model=rhigh
@@ -132,42 +140,53 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 700 -360 0 0 {name=l16 lab=VDD}
-C {lab_pin.sym} 700 -250 0 0 {name=l17 lab=VR}
-C {lab_pin.sym} 700 -140 0 0 {name=l18 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1060 -220 0 0 {name=CR
+C {lab_pin.sym} 880 -200 0 1 {name=l35 lab=VR}
+C {lab_pin.sym} 880 -140 0 1 {name=l36 lab=VSS}
+T {3 uA divider, matched pair} 915 -390 0 0 0.25 0.25 {}
+T {3 uA divider, matched pair} 915 -115 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1060 -250 0 0 {name=CR
 model=cap_cmim
 w=36u
 l=36u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 -190 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 1060 -280 0 1 {name=l37 lab=VR}
+C {lab_pin.sym} 1060 -220 0 1 {name=l38 lab=VSS}
+T {VR filter below 1 us} 1090 -175 0 0 0.25 0.25 {}
+T {WIRE LOADS (ESTIMATES)} -160 100 0 0 0.4 0.4 {}
 C {capa.sym} -120 190 0 0 {name=CW_VR
 m=1
 value=20f
 lvs_ignore=open
 }
+C {lab_pin.sym} -120 160 0 0 {name=l39 lab=VR}
+C {lab_pin.sym} -120 220 0 0 {name=l40 lab=VSS}
 C {capa.sym} 40 190 0 0 {name=CW_VBP
 m=1
 value=30f
 lvs_ignore=open
 }
+C {lab_pin.sym} 40 160 0 0 {name=l41 lab=VBP}
+C {lab_pin.sym} 40 220 0 0 {name=l42 lab=VSS}
 C {capa.sym} 200 190 0 0 {name=CW_IREF
 m=1
 value=30f
 lvs_ignore=open
 }
-C {capa.sym} 360 190 0 0 {name=CW_VBNC
+C {lab_pin.sym} 200 160 0 0 {name=l43 lab=IREF}
+C {lab_pin.sym} 200 220 0 0 {name=l44 lab=VSS}
+C {capa.sym} 360 190 0 0 {name=CW_VBN
 m=1
 value=20f
 lvs_ignore=open
 }
-C {lab_pin.sym} -120 160 0 0 {name=l20 lab=VR}
-C {lab_pin.sym} -120 220 0 0 {name=l21 lab=VSS}
-C {lab_pin.sym} 40 160 0 0 {name=l22 lab=VBP}
-C {lab_pin.sym} 40 220 0 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 200 160 0 0 {name=l24 lab=IREF}
-C {lab_pin.sym} 200 220 0 0 {name=l25 lab=VSS}
-C {lab_pin.sym} 360 160 0 0 {name=l26 lab=VBNC}
-C {lab_pin.sym} 360 220 0 0 {name=l27 lab=VSS}
+C {lab_pin.sym} 360 160 0 0 {name=l45 lab=VBN}
+C {lab_pin.sym} 360 220 0 0 {name=l46 lab=VSS}
+C {capa.sym} 520 190 0 0 {name=CW_VBPC
+m=1
+value=20f
+lvs_ignore=open
+}
+C {lab_pin.sym} 520 160 0 0 {name=l47 lab=VBPC}
+C {lab_pin.sym} 520 220 0 0 {name=l48 lab=VSS}

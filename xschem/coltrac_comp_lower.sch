@@ -12,7 +12,8 @@ T {MIRROR LOAD} 720 -290 0 0 0.4 0.4 {}
 T {at tail current density} 720 -255 0 0 0.25 0.25 {}
 T {no systematic offset} 720 -235 0 0 0.25 0.25 {}
 T {L FILTER} 960 -720 0 0 0.4 0.4 {}
-T {L pole near 100 kHz} 960 -470 0 0 0.25 0.25 {}
+T {L pole near 150 kHz, start-up at full current} 960 -470 0 0 0.25 0.25 {}
+T {CF: four 25u x 25u units (50u x 50u)} 960 -450 0 0 0.25 0.25 {}
 T {WIRE LOADS (ESTIMATES)} 260 -100 0 0 0.4 0.4 {}
 N 460 -610 460 -570 {lab=VDD}
 N 340 -540 420 -540 {lab=VBP}
@@ -50,21 +51,48 @@ C {opin.sym} 1020 -320 0 0 {name=p5 lab=OUT}
 C {ipin.sym} 340 -540 0 0 {name=p6 lab=VBP}
 C {sg13g2_pr/rhigh.sym} 920 -600 0 0 {name=RF
 w=1u
-l=300u
+l=200u
 model=rhigh
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cmim.sym} 920 -520 0 1 {name=CF
+C {sg13g2_pr/cap_cmim.sym} 920 -520 0 1 {name=CF1
 model=cap_cmim
-w=50u
-l=50u
+w=25u
+l=25u
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 1000 -520 0 1 {name=CF2
+model=cap_cmim
+w=25u
+l=25u
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 1080 -520 0 1 {name=CF3
+model=cap_cmim
+w=25u
+l=25u
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 1160 -520 0 1 {name=CF4
+model=cap_cmim
+w=25u
+l=25u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 920 -490 0 1 {name=l1 lab=VSS}
+C {lab_pin.sym} 1000 -550 0 1 {name=l20 lab=LF}
+C {lab_pin.sym} 1000 -490 0 1 {name=l21 lab=VSS}
+C {lab_pin.sym} 1080 -550 0 1 {name=l22 lab=LF}
+C {lab_pin.sym} 1080 -490 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 1160 -550 0 1 {name=l24 lab=LF}
+C {lab_pin.sym} 1160 -490 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 680 -560 0 0 {name=l2 lab=LF}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 -400 0 0 {name=M23
 l=4u

@@ -11,7 +11,8 @@ T {pair gm sets loop crossover} 340 -405 0 0 0.25 0.25 {}
 T {TAIL} 490 -210 0 0 0.4 0.4 {}
 T {10 uA tail, I32/IB = 2K30/K17} 490 -175 0 0 0.25 0.25 {}
 T {U FILTER} 960 -420 0 0 0.4 0.4 {}
-T {U pole near 100 kHz} 960 -160 0 0 0.25 0.25 {}
+T {U pole near 150 kHz, start-up at full current} 960 -160 0 0 0.25 0.25 {}
+T {CF1 to CF4 are 25u x 25u units, 50u x 50u in all} 960 -135 0 0 0.25 0.25 {}
 T {WIRE LOADS (ESTIMATES)} 260 -100 0 0 0.4 0.4 {}
 N 200 -650 260 -650 {lab=VDD}
 N 260 -650 620 -650 {lab=VDD}
@@ -49,21 +50,48 @@ C {opin.sym} 1020 -480 0 0 {name=p5 lab=OUT}
 C {ipin.sym} 340 -260 0 0 {name=p6 lab=VBN}
 C {sg13g2_pr/rhigh.sym} 920 -300 0 0 {name=RF
 w=1u
-l=300u
+l=200u
 model=rhigh
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cmim.sym} 920 -220 0 0 {name=CF
+C {sg13g2_pr/cap_cmim.sym} 920 -220 0 0 {name=CF1
 model=cap_cmim
-w=50u
-l=50u
+w=25u
+l=25u
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 1000 -220 0 0 {name=CF2
+model=cap_cmim
+w=25u
+l=25u
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 1080 -220 0 0 {name=CF3
+model=cap_cmim
+w=25u
+l=25u
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 1160 -220 0 0 {name=CF4
+model=cap_cmim
+w=25u
+l=25u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 920 -190 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 1000 -250 0 0 {name=l17 lab=UF}
+C {lab_pin.sym} 1000 -190 0 1 {name=l18 lab=VDD}
+C {lab_pin.sym} 1080 -250 0 0 {name=l19 lab=UF}
+C {lab_pin.sym} 1080 -190 0 1 {name=l20 lab=VDD}
+C {lab_pin.sym} 1160 -250 0 0 {name=l21 lab=UF}
+C {lab_pin.sym} 1160 -190 0 1 {name=l22 lab=VDD}
 C {lab_pin.sym} 680 -260 0 0 {name=l2 lab=UF}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 -400 0 0 {name=M27
 l=4u

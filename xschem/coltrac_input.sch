@@ -13,6 +13,7 @@ T {INPUT PAIR} 340 -300 0 0 0.4 0.4 {}
 T {4 uA, 64 um2 for offset} 20 -175 0 0 0.25 0.25 {}
 T {4 uA, 64 um2 for offset} 660 -175 0 0 0.25 0.25 {}
 T {8 uA tail} 430 -35 0 0 0.25 0.25 {}
+T {simple mirror, 0.2 V at Vy = 1.2 V} 430 -15 0 0 0.25 0.25 {}
 T {NMOS MIRROR} -160 -200 0 0 0.4 0.4 {}
 T {8 uA branch, low gm/ID} -170 -35 0 0 0.25 0.25 {}
 T {OUTPUT CASCODE} 900 -290 0 0 0.4 0.4 {}
@@ -20,6 +21,15 @@ T {wide cascode, Miller node pole} 870 -175 0 0 0.25 0.25 {}
 T {8 uA branch, low gm/ID} 870 -35 0 0 0.25 0.25 {}
 T {COMPENSATION} 1240 -340 0 0 0.4 0.4 {}
 T {indirect Miller comp from X} 1350 -205 0 0 0.25 0.25 {}
+T {CASCODE BOOST} 1040 -680 0 0 0.4 0.4 {}
+T {8 uA more through M10 lifts} 1040 -630 0 0 0.25 0.25 {}
+T {the Miller path's pole} 1040 -610 0 0 0.25 0.25 {}
+T {one 2 uA reference feeds both} 1040 -30 0 0 0.25 0.25 {}
+T {sides, long L, low gm/ID} 1040 -10 0 0 0.25 0.25 {}
+T {so the two 8 uA copies match} 1040 10 0 0 0.25 0.25 {}
+T {cascode for lambda match} 1300 -440 0 0 0.25 0.25 {}
+T {G load, sets the inner} 1540 -270 0 0 0.25 0.25 {}
+T {loop crossover} 1540 -250 0 0 0.25 0.25 {}
 T {WIRE LOADS (ESTIMATES)} -160 100 0 0 0.4 0.4 {}
 N 20 -400 100 -400 {lab=N1}
 N 100 -400 180 -400 {lab=N1}
@@ -58,6 +68,8 @@ C {iopin.sym} -400 -370 0 0 {name=p5 lab=X}
 C {opin.sym} -400 -340 0 0 {name=p6 lab=G}
 C {ipin.sym} -380 -300 0 0 {name=p7 lab=VBN}
 C {ipin.sym} -380 -270 0 0 {name=p8 lab=VBNC}
+C {ipin.sym} -380 -240 0 0 {name=p9 lab=VBP}
+C {ipin.sym} -380 -210 0 0 {name=p10 lab=VBPC}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 1 {name=M6
 l=4u
 w=16u
@@ -167,8 +179,8 @@ C {lab_pin.sym} 860 -50 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 960 -330 0 1 {name=l27 lab=G}
 C {sg13g2_pr/cap_cmim.sym} 1320 -250 0 0 {name=CC
 model=cap_cmim
-w=40u
-l=40u
+w=34u
+l=34u
 m=1
 spiceprefix=X
 }
@@ -209,3 +221,96 @@ C {lab_pin.sym} 360 160 0 0 {name=l36 lab=N1}
 C {lab_pin.sym} 360 220 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 520 160 0 0 {name=l38 lab=N2}
 C {lab_pin.sym} 520 220 0 0 {name=l39 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -560 0 0 {name=MPAR
+l=4u
+w=16u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1080 -560 0 0 {name=l61 lab=VBP}
+C {lab_pin.sym} 1120 -590 0 1 {name=l62 lab=VDD}
+C {lab_pin.sym} 1120 -530 0 1 {name=l63 lab=NAR}
+C {lab_pin.sym} 1120 -560 0 1 {name=l64 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -80 0 0 {name=MNAR
+l=16u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1080 -80 0 0 {name=l65 lab=NAR}
+C {lab_pin.sym} 1120 -110 0 1 {name=l66 lab=NAR}
+C {lab_pin.sym} 1120 -50 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 1120 -80 0 1 {name=l68 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 -80 0 0 {name=MNA
+l=16u
+w=8u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1240 -80 0 0 {name=l69 lab=NAR}
+C {lab_pin.sym} 1280 -110 0 1 {name=l70 lab=CMP}
+C {lab_pin.sym} 1280 -50 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 1280 -80 0 1 {name=l72 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 -80 0 0 {name=MNB
+l=16u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 -80 0 0 {name=l73 lab=NAR}
+C {lab_pin.sym} 1440 -110 0 1 {name=l74 lab=NBR}
+C {lab_pin.sym} 1440 -50 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 1440 -80 0 1 {name=l76 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1420 -560 0 0 {name=MPBR
+l=16u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 -560 0 0 {name=l77 lab=NBR}
+C {lab_pin.sym} 1440 -590 0 1 {name=l78 lab=VDD}
+C {lab_pin.sym} 1440 -530 0 1 {name=l79 lab=NBR}
+C {lab_pin.sym} 1440 -560 0 1 {name=l80 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 -560 0 0 {name=MPA
+l=16u
+w=16u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1240 -560 0 0 {name=l81 lab=NBR}
+C {lab_pin.sym} 1280 -590 0 1 {name=l82 lab=VDD}
+C {lab_pin.sym} 1280 -530 0 1 {name=l83 lab=PA}
+C {lab_pin.sym} 1280 -560 0 1 {name=l84 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 -470 0 0 {name=MPAC
+l=1u
+w=32u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1240 -470 0 0 {name=l85 lab=VBPC}
+C {lab_pin.sym} 1280 -500 0 1 {name=l86 lab=PA}
+C {lab_pin.sym} 1280 -440 0 1 {name=l87 lab=G}
+C {lab_pin.sym} 1280 -470 0 1 {name=l88 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 1500 -250 0 0 {name=CG
+model=cap_cmim
+w=25u
+l=25u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1500 -280 0 0 {name=l52 lab=G}
+C {lab_pin.sym} 1500 -220 0 0 {name=l53 lab=VSS}

@@ -5,11 +5,13 @@ V {}
 S {}
 E {}
 T {PMOS TAIL N = 3} -60 -940 0 0 0.4 0.4 {}
+T {sources on VDDT and VSST, tied to the rails one level up} -60 -910 0 0 0.25 0.25 {}
 T {PMOS unit of N = 3} -60 -730 0 0 0.25 0.25 {}
 T {area for Iz offset sigma} 220 -730 0 0 0.25 0.25 {}
 T {L=4u for matching} 500 -730 0 0 0.25 0.25 {}
 T {mirror input, one unit} 780 -730 0 0 0.25 0.25 {}
 T {Miller across M18, upper loop} 1080 -730 0 0 0.25 0.25 {}
+T {39u x 39u as four 19.5u units} 1080 -710 0 0 0.25 0.25 {}
 T {FCS PAIRS} -60 -640 0 0 0.4 0.4 {}
 T {twice NMOS width} 80 -430 0 0 0.25 0.25 {}
 T {twice NMOS width} 360 -430 0 0 0.25 0.25 {}
@@ -21,23 +23,28 @@ T {L=4u for matching} 220 70 0 0 0.25 0.25 {}
 T {area for Iz offset sigma} 500 70 0 0 0.25 0.25 {}
 T {mirror input, one unit} 780 70 0 0 0.25 0.25 {}
 T {Miller across M16, lower loop} 1080 70 0 0 0.25 0.25 {}
+T {36u x 36u as four 18u units} 1080 90 0 0 0.25 0.25 {}
 T {SERIES PATH} 1060 -640 0 0 0.4 0.4 {}
 T {pair A, body at source} 1060 -430 0 0 0.25 0.25 {}
 T {pair B, body at source} 1340 -430 0 0 0.25 0.25 {}
 T {twice NMOS width} 1060 -180 0 0 0.25 0.25 {}
 T {twice NMOS width} 1340 -180 0 0 0.25 0.25 {}
 T {UP SHIFTER} 1900 -940 0 0 0.4 0.4 {}
-T {sets idle shift and gain} 2200 -730 0 0 0.25 0.25 {}
+T {rppd, flat tempco idle shift} 2200 -730 0 0 0.25 0.25 {}
 T {drive filter pole} 2480 -730 0 0 0.25 0.25 {}
 T {drive filter pole} 2760 -730 0 0 0.25 0.25 {}
-T {strong inversion, low tempco gain} 1900 -480 0 0 0.25 0.25 {}
-T {strong inversion, low tempco gain} 2180 -480 0 0 0.25 0.25 {}
+T {degenerated, gain from R ratio} 1900 -480 0 0 0.25 0.25 {}
+T {degenerated, gain from R ratio} 2180 -480 0 0 0.25 0.25 {}
 T {4 uA shifter tail} 2040 -230 0 0 0.25 0.25 {}
 T {DOWN SHIFTER} 1900 -190 0 0 0.4 0.4 {}
+T {rhigh falls when hot} 1700 -340 0 0 0.25 0.25 {}
+T {and lifts the gain} 1700 -320 0 0 0.25 0.25 {}
+T {rhigh falls when hot} 1700 140 0 0 0.25 0.25 {}
+T {and lifts the gain} 1700 160 0 0 0.25 0.25 {}
 T {4 uA shifter tail} 2040 20 0 0 0.25 0.25 {}
-T {strong inversion, low tempco gain} 1900 270 0 0 0.25 0.25 {}
-T {strong inversion, low tempco gain} 2180 270 0 0 0.25 0.25 {}
-T {sets idle shift and gain} 2200 520 0 0 0.25 0.25 {}
+T {degenerated, gain from R ratio} 1900 270 0 0 0.25 0.25 {}
+T {degenerated, gain from R ratio} 2180 270 0 0 0.25 0.25 {}
+T {rppd, flat tempco idle shift} 2200 520 0 0 0.25 0.25 {}
 T {drive filter pole} 2480 270 0 0 0.25 0.25 {}
 T {drive filter pole} 2760 270 0 0 0.25 0.25 {}
 T {REPLICA SHIFTERS} 3300 -940 0 0 0.4 0.4 {}
@@ -69,24 +76,30 @@ T {one IQ unit, always on} 4980 520 0 0 0.25 0.25 {}
 T {one IQ unit} 5260 520 0 0 0.25 0.25 {}
 T {two IQ units} 5540 520 0 0 0.25 0.25 {}
 T {WIRE LOADS (ESTIMATES)} -60 210 0 0 0.4 0.4 {}
-N 20 -830 20 -850 {lab=VDD}
+N 20 -830 20 -850 {lab=VDDT}
 N 20 -770 20 -750 {lab=U}
 N -20 -800 -40 -800 {lab=PG}
 N 20 -800 100 -800 {lab=VDD}
-N 300 -830 300 -850 {lab=VDD}
+N 300 -830 300 -850 {lab=VDDT}
 N 300 -770 300 -750 {lab=U}
 N 260 -800 240 -800 {lab=PG}
 N 300 -800 380 -800 {lab=VDD}
-N 580 -830 580 -850 {lab=VDD}
+N 580 -830 580 -850 {lab=VDDT}
 N 580 -770 580 -750 {lab=U}
 N 540 -800 520 -800 {lab=PG}
 N 580 -800 660 -800 {lab=VDD}
-N 860 -830 860 -850 {lab=VDD}
+N 860 -830 860 -850 {lab=VDDT}
 N 860 -770 860 -750 {lab=D18}
 N 820 -800 800 -800 {lab=PG}
 N 860 -800 940 -800 {lab=VDD}
 N 1140 -830 1140 -850 {lab=PG}
 N 1140 -770 1140 -750 {lab=D18}
+N 1220 -830 1220 -850 {lab=PG}
+N 1220 -770 1220 -750 {lab=D18}
+N 1300 -830 1300 -850 {lab=PG}
+N 1300 -770 1300 -750 {lab=D18}
+N 1380 -830 1380 -850 {lab=PG}
+N 1380 -770 1380 -750 {lab=D18}
 N 160 -530 160 -550 {lab=U}
 N 160 -470 160 -450 {lab=X}
 N 120 -500 100 -500 {lab=G}
@@ -104,23 +117,29 @@ N 440 -220 440 -200 {lab=L}
 N 400 -250 380 -250 {lab=VR}
 N 440 -250 520 -250 {lab=VSS}
 N 20 -30 20 -50 {lab=L}
-N 20 30 20 50 {lab=VSS}
+N 20 30 20 50 {lab=VSST}
 N -20 0 -40 0 {lab=NG}
 N 20 0 100 0 {lab=VSS}
 N 300 -30 300 -50 {lab=L}
-N 300 30 300 50 {lab=VSS}
+N 300 30 300 50 {lab=VSST}
 N 260 0 240 0 {lab=NG}
 N 300 0 380 0 {lab=VSS}
 N 580 -30 580 -50 {lab=L}
-N 580 30 580 50 {lab=VSS}
+N 580 30 580 50 {lab=VSST}
 N 540 0 520 0 {lab=NG}
 N 580 0 660 0 {lab=VSS}
 N 860 -30 860 -50 {lab=D16}
-N 860 30 860 50 {lab=VSS}
+N 860 30 860 50 {lab=VSST}
 N 820 0 800 0 {lab=NG}
 N 860 0 940 0 {lab=VSS}
 N 1140 -30 1140 -50 {lab=NG}
 N 1140 30 1140 50 {lab=D16}
+N 1220 -30 1220 -50 {lab=NG}
+N 1220 30 1220 50 {lab=D16}
+N 1300 -30 1300 -50 {lab=NG}
+N 1300 30 1300 50 {lab=D16}
+N 1380 -30 1380 -50 {lab=NG}
+N 1380 30 1380 50 {lab=D16}
 N 1140 -530 1140 -550 {lab=D18}
 N 1140 -470 1140 -450 {lab=NA}
 N 1100 -500 1080 -500 {lab=GAF}
@@ -144,11 +163,11 @@ N 2540 -770 2540 -750 {lab=GAF}
 N 2820 -830 2820 -850 {lab=GAF}
 N 2820 -770 2820 -750 {lab=VSS}
 N 1980 -580 1980 -600 {lab=VDD}
-N 1980 -520 1980 -500 {lab=SA}
+N 1980 -520 1980 -500 {lab=SA1}
 N 1940 -550 1920 -550 {lab=G}
 N 1980 -550 2060 -550 {lab=VSS}
 N 2260 -580 2260 -600 {lab=GA}
-N 2260 -520 2260 -500 {lab=SA}
+N 2260 -520 2260 -500 {lab=SA2}
 N 2220 -550 2200 -550 {lab=VR}
 N 2260 -550 2340 -550 {lab=VSS}
 N 2120 -330 2120 -350 {lab=SA}
@@ -159,11 +178,11 @@ N 2120 -80 2120 -100 {lab=VDD}
 N 2120 -20 2120 0 {lab=SB}
 N 2080 -50 2060 -50 {lab=VBP}
 N 2120 -50 2200 -50 {lab=VDD}
-N 1980 170 1980 150 {lab=SB}
+N 1980 170 1980 150 {lab=SB1}
 N 1980 230 1980 250 {lab=VSS}
 N 1940 200 1920 200 {lab=G}
 N 1980 200 2060 200 {lab=VDD}
-N 2260 170 2260 150 {lab=SB}
+N 2260 170 2260 150 {lab=SB2}
 N 2260 230 2260 250 {lab=GB}
 N 2220 200 2200 200 {lab=VR}
 N 2260 200 2340 200 {lab=VDD}
@@ -176,11 +195,11 @@ N 2820 230 2820 250 {lab=VSS}
 N 3660 -830 3660 -850 {lab=VDD}
 N 3660 -770 3660 -750 {lab=GAR}
 N 3380 -580 3380 -600 {lab=VDD}
-N 3380 -520 3380 -500 {lab=SAR}
+N 3380 -520 3380 -500 {lab=SAR1}
 N 3340 -550 3320 -550 {lab=VR}
 N 3380 -550 3460 -550 {lab=VSS}
 N 3660 -580 3660 -600 {lab=GAR}
-N 3660 -520 3660 -500 {lab=SAR}
+N 3660 -520 3660 -500 {lab=SAR2}
 N 3620 -550 3600 -550 {lab=VR}
 N 3660 -550 3740 -550 {lab=VSS}
 N 3520 -330 3520 -350 {lab=SAR}
@@ -191,11 +210,11 @@ N 3520 -80 3520 -100 {lab=VDD}
 N 3520 -20 3520 0 {lab=SBR}
 N 3480 -50 3460 -50 {lab=VBP}
 N 3520 -50 3600 -50 {lab=VDD}
-N 3380 170 3380 150 {lab=SBR}
+N 3380 170 3380 150 {lab=SBR1}
 N 3380 230 3380 250 {lab=VSS}
 N 3340 200 3320 200 {lab=VR}
 N 3380 200 3460 200 {lab=VDD}
-N 3660 170 3660 150 {lab=SBR}
+N 3660 170 3660 150 {lab=SBR2}
 N 3660 230 3660 250 {lab=GBR}
 N 3620 200 3600 200 {lab=VR}
 N 3660 200 3740 200 {lab=VDD}
@@ -307,6 +326,8 @@ C {ipin.sym} -500 -220 0 0 {name=p13 lab=CTL1}
 C {ipin.sym} -500 -180 0 0 {name=p14 lab=CTL0}
 C {ipin.sym} -500 -140 0 0 {name=p15 lab=VBN}
 C {ipin.sym} -500 -100 0 0 {name=p16 lab=VBP}
+C {iopin.sym} -380 -60 0 0 {name=p17 lab=VDDT}
+C {iopin.sym} -380 -20 0 0 {name=p18 lab=VSST}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -800 0 0 {name=M17A
 l=4u
 w=128u
@@ -315,7 +336,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -850 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 20 -850 0 1 {name=l1 lab=VDDT}
 C {lab_pin.sym} 20 -750 0 1 {name=l2 lab=U}
 C {lab_pin.sym} -40 -800 0 0 {name=l3 lab=PG}
 C {lab_pin.sym} 100 -800 0 1 {name=l4 lab=VDD}
@@ -327,7 +348,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 300 -850 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 300 -850 0 1 {name=l5 lab=VDDT}
 C {lab_pin.sym} 300 -750 0 1 {name=l6 lab=U}
 C {lab_pin.sym} 240 -800 0 0 {name=l7 lab=PG}
 C {lab_pin.sym} 380 -800 0 1 {name=l8 lab=VDD}
@@ -339,7 +360,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 580 -850 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 580 -850 0 1 {name=l9 lab=VDDT}
 C {lab_pin.sym} 580 -750 0 1 {name=l10 lab=U}
 C {lab_pin.sym} 520 -800 0 0 {name=l11 lab=PG}
 C {lab_pin.sym} 660 -800 0 1 {name=l12 lab=VDD}
@@ -351,19 +372,46 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 860 -850 0 1 {name=l13 lab=VDD}
+C {lab_pin.sym} 860 -850 0 1 {name=l13 lab=VDDT}
 C {lab_pin.sym} 860 -750 0 1 {name=l14 lab=D18}
 C {lab_pin.sym} 800 -800 0 0 {name=l15 lab=PG}
 C {lab_pin.sym} 940 -800 0 1 {name=l16 lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 1140 -800 0 0 {name=CCU
+C {sg13g2_pr/cap_cmim.sym} 1140 -800 0 0 {name=CCU1
 model=cap_cmim
-w=39u
-l=39u
+w=19.5u
+l=19.5u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1140 -850 0 1 {name=l17 lab=PG}
-C {lab_pin.sym} 1140 -750 0 1 {name=l18 lab=D18}
+C {sg13g2_pr/cap_cmim.sym} 1220 -800 0 0 {name=CCU2
+model=cap_cmim
+w=19.5u
+l=19.5u
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 1300 -800 0 0 {name=CCU3
+model=cap_cmim
+w=19.5u
+l=19.5u
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 1380 -800 0 0 {name=CCU4
+model=cap_cmim
+w=19.5u
+l=19.5u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1140 -850 0 1 {name=l230 lab=PG}
+C {lab_pin.sym} 1140 -750 0 1 {name=l231 lab=D18}
+C {lab_pin.sym} 1220 -850 0 1 {name=l232 lab=PG}
+C {lab_pin.sym} 1220 -750 0 1 {name=l233 lab=D18}
+C {lab_pin.sym} 1300 -850 0 1 {name=l234 lab=PG}
+C {lab_pin.sym} 1300 -750 0 1 {name=l235 lab=D18}
+C {lab_pin.sym} 1380 -850 0 1 {name=l236 lab=PG}
+C {lab_pin.sym} 1380 -750 0 1 {name=l237 lab=D18}
 C {sg13g2_pr/sg13_hv_pmos.sym} 140 -500 0 0 {name=M13
 l=0.5u
 w=80u
@@ -421,7 +469,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -50 0 1 {name=l35 lab=L}
-C {lab_pin.sym} 20 50 0 1 {name=l36 lab=VSS}
+C {lab_pin.sym} 20 50 0 1 {name=l36 lab=VSST}
 C {lab_pin.sym} -40 0 0 0 {name=l37 lab=NG}
 C {lab_pin.sym} 100 0 0 1 {name=l38 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 280 0 0 0 {name=M15B
@@ -433,7 +481,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 300 -50 0 1 {name=l39 lab=L}
-C {lab_pin.sym} 300 50 0 1 {name=l40 lab=VSS}
+C {lab_pin.sym} 300 50 0 1 {name=l40 lab=VSST}
 C {lab_pin.sym} 240 0 0 0 {name=l41 lab=NG}
 C {lab_pin.sym} 380 0 0 1 {name=l42 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 0 0 0 {name=M15C
@@ -445,7 +493,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 580 -50 0 1 {name=l43 lab=L}
-C {lab_pin.sym} 580 50 0 1 {name=l44 lab=VSS}
+C {lab_pin.sym} 580 50 0 1 {name=l44 lab=VSST}
 C {lab_pin.sym} 520 0 0 0 {name=l45 lab=NG}
 C {lab_pin.sym} 660 0 0 1 {name=l46 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 840 0 0 0 {name=M16
@@ -457,18 +505,45 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 860 -50 0 1 {name=l47 lab=D16}
-C {lab_pin.sym} 860 50 0 1 {name=l48 lab=VSS}
+C {lab_pin.sym} 860 50 0 1 {name=l48 lab=VSST}
 C {lab_pin.sym} 800 0 0 0 {name=l49 lab=NG}
 C {lab_pin.sym} 940 0 0 1 {name=l50 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1140 0 0 0 {name=CCL
+C {sg13g2_pr/cap_cmim.sym} 1140 0 0 0 {name=CCL1
 model=cap_cmim
-w=36u
-l=36u
+w=18u
+l=18u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1140 -50 0 1 {name=l51 lab=NG}
-C {lab_pin.sym} 1140 50 0 1 {name=l52 lab=D16}
+C {sg13g2_pr/cap_cmim.sym} 1220 0 0 0 {name=CCL2
+model=cap_cmim
+w=18u
+l=18u
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CCL3
+model=cap_cmim
+w=18u
+l=18u
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 1380 0 0 0 {name=CCL4
+model=cap_cmim
+w=18u
+l=18u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1140 -50 0 1 {name=l240 lab=NG}
+C {lab_pin.sym} 1140 50 0 1 {name=l241 lab=D16}
+C {lab_pin.sym} 1220 -50 0 1 {name=l242 lab=NG}
+C {lab_pin.sym} 1220 50 0 1 {name=l243 lab=D16}
+C {lab_pin.sym} 1300 -50 0 1 {name=l244 lab=NG}
+C {lab_pin.sym} 1300 50 0 1 {name=l245 lab=D16}
+C {lab_pin.sym} 1380 -50 0 1 {name=l246 lab=NG}
+C {lab_pin.sym} 1380 50 0 1 {name=l247 lab=D16}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 -500 0 0 {name=M19
 l=1u
 w=40u
@@ -517,10 +592,10 @@ C {lab_pin.sym} 1420 -300 0 1 {name=l65 lab=NB}
 C {lab_pin.sym} 1420 -200 0 1 {name=l66 lab=D16}
 C {lab_pin.sym} 1360 -250 0 0 {name=l67 lab=GBF}
 C {lab_pin.sym} 1500 -250 0 1 {name=l68 lab=NB}
-C {sg13g2_pr/rhigh.sym} 2260 -800 0 0 {name=RSA
-w=1u
-l=180u
-model=rhigh
+C {sg13g2_pr/rppd.sym} 2260 -800 0 0 {name=RSA
+w=0.5u
+l=750u
+model=rppd
 body=VSS
 spiceprefix=X
 b=0
@@ -550,26 +625,26 @@ C {lab_pin.sym} 2820 -850 0 1 {name=l73 lab=GAF}
 C {lab_pin.sym} 2820 -750 0 1 {name=l74 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1960 -550 0 0 {name=MSA1
 l=2u
-w=1u
+w=8u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1980 -600 0 1 {name=l75 lab=VDD}
-C {lab_pin.sym} 1980 -500 0 1 {name=l76 lab=SA}
+C {lab_pin.sym} 1980 -500 0 1 {name=l76 lab=SA1}
 C {lab_pin.sym} 1920 -550 0 0 {name=l77 lab=G}
 C {lab_pin.sym} 2060 -550 0 1 {name=l78 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2240 -550 0 0 {name=MSA2
 l=2u
-w=1u
+w=8u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 2260 -600 0 1 {name=l79 lab=GA}
-C {lab_pin.sym} 2260 -500 0 1 {name=l80 lab=SA}
+C {lab_pin.sym} 2260 -500 0 1 {name=l80 lab=SA2}
 C {lab_pin.sym} 2200 -550 0 0 {name=l81 lab=VR}
 C {lab_pin.sym} 2340 -550 0 1 {name=l82 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 -300 0 0 {name=MSAT
@@ -598,32 +673,32 @@ C {lab_pin.sym} 2060 -50 0 0 {name=l89 lab=VBP}
 C {lab_pin.sym} 2200 -50 0 1 {name=l90 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1960 200 0 0 {name=MSB1
 l=2u
-w=2u
+w=16u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1980 150 0 1 {name=l91 lab=SB}
+C {lab_pin.sym} 1980 150 0 1 {name=l91 lab=SB1}
 C {lab_pin.sym} 1980 250 0 1 {name=l92 lab=VSS}
 C {lab_pin.sym} 1920 200 0 0 {name=l93 lab=G}
 C {lab_pin.sym} 2060 200 0 1 {name=l94 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2240 200 0 0 {name=MSB2
 l=2u
-w=2u
+w=16u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2260 150 0 1 {name=l95 lab=SB}
+C {lab_pin.sym} 2260 150 0 1 {name=l95 lab=SB2}
 C {lab_pin.sym} 2260 250 0 1 {name=l96 lab=GB}
 C {lab_pin.sym} 2200 200 0 0 {name=l97 lab=VR}
 C {lab_pin.sym} 2340 200 0 1 {name=l98 lab=VDD}
-C {sg13g2_pr/rhigh.sym} 2260 450 0 0 {name=RSB
-w=1u
-l=180u
-model=rhigh
+C {sg13g2_pr/rppd.sym} 2260 450 0 0 {name=RSB
+w=0.5u
+l=750u
+model=rppd
 body=VSS
 spiceprefix=X
 b=0
@@ -651,10 +726,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2820 150 0 1 {name=l103 lab=GBF}
 C {lab_pin.sym} 2820 250 0 1 {name=l104 lab=VSS}
-C {sg13g2_pr/rhigh.sym} 3660 -800 0 0 {name=RRA
-w=1u
-l=180u
-model=rhigh
+C {sg13g2_pr/rppd.sym} 3660 -800 0 0 {name=RRA
+w=0.5u
+l=750u
+model=rppd
 body=VSS
 spiceprefix=X
 b=0
@@ -664,26 +739,26 @@ C {lab_pin.sym} 3660 -850 0 1 {name=l105 lab=VDD}
 C {lab_pin.sym} 3660 -750 0 1 {name=l106 lab=GAR}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3360 -550 0 0 {name=MRA1
 l=2u
-w=1u
+w=8u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 3380 -600 0 1 {name=l107 lab=VDD}
-C {lab_pin.sym} 3380 -500 0 1 {name=l108 lab=SAR}
+C {lab_pin.sym} 3380 -500 0 1 {name=l108 lab=SAR1}
 C {lab_pin.sym} 3320 -550 0 0 {name=l109 lab=VR}
 C {lab_pin.sym} 3460 -550 0 1 {name=l110 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3640 -550 0 0 {name=MRA2
 l=2u
-w=1u
+w=8u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 3660 -600 0 1 {name=l111 lab=GAR}
-C {lab_pin.sym} 3660 -500 0 1 {name=l112 lab=SAR}
+C {lab_pin.sym} 3660 -500 0 1 {name=l112 lab=SAR2}
 C {lab_pin.sym} 3600 -550 0 0 {name=l113 lab=VR}
 C {lab_pin.sym} 3740 -550 0 1 {name=l114 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3500 -300 0 0 {name=MRAT
@@ -712,32 +787,32 @@ C {lab_pin.sym} 3460 -50 0 0 {name=l121 lab=VBP}
 C {lab_pin.sym} 3600 -50 0 1 {name=l122 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3360 200 0 0 {name=MRB1
 l=2u
-w=2u
+w=16u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3380 150 0 1 {name=l123 lab=SBR}
+C {lab_pin.sym} 3380 150 0 1 {name=l123 lab=SBR1}
 C {lab_pin.sym} 3380 250 0 1 {name=l124 lab=VSS}
 C {lab_pin.sym} 3320 200 0 0 {name=l125 lab=VR}
 C {lab_pin.sym} 3460 200 0 1 {name=l126 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3640 200 0 0 {name=MRB2
 l=2u
-w=2u
+w=16u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3660 150 0 1 {name=l127 lab=SBR}
+C {lab_pin.sym} 3660 150 0 1 {name=l127 lab=SBR2}
 C {lab_pin.sym} 3660 250 0 1 {name=l128 lab=GBR}
 C {lab_pin.sym} 3600 200 0 0 {name=l129 lab=VR}
 C {lab_pin.sym} 3740 200 0 1 {name=l130 lab=VDD}
-C {sg13g2_pr/rhigh.sym} 3660 450 0 0 {name=RRB
-w=1u
-l=180u
-model=rhigh
+C {sg13g2_pr/rppd.sym} 3660 450 0 0 {name=RRB
+w=0.5u
+l=750u
+model=rppd
 body=VSS
 spiceprefix=X
 b=0
@@ -1028,3 +1103,91 @@ lvs_ignore=open
 }
 C {lab_pin.sym} 1580 300 0 1 {name=l221 lab=VCN}
 C {lab_pin.sym} 1580 400 0 1 {name=l222 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 1860 -400 0 0 {name=RDSA1
+w=1u
+l=21u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1860 -430 0 1 {name=ld1a lab=SA1}
+C {lab_pin.sym} 1860 -370 0 1 {name=ld1b lab=SA}
+C {sg13g2_pr/rhigh.sym} 2380 -400 0 0 {name=RDSA2
+w=1u
+l=21u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2380 -430 0 1 {name=ld2a lab=SA2}
+C {lab_pin.sym} 2380 -370 0 1 {name=ld2b lab=SA}
+C {sg13g2_pr/rhigh.sym} 3260 -400 0 0 {name=RDRA1
+w=1u
+l=21u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 3260 -430 0 1 {name=ld3a lab=SAR1}
+C {lab_pin.sym} 3260 -370 0 1 {name=ld3b lab=SAR}
+C {sg13g2_pr/rhigh.sym} 3780 -400 0 0 {name=RDRA2
+w=1u
+l=21u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 3780 -430 0 1 {name=ld4a lab=SAR2}
+C {lab_pin.sym} 3780 -370 0 1 {name=ld4b lab=SAR}
+C {sg13g2_pr/rhigh.sym} 1860 80 0 0 {name=RDSB1
+w=1u
+l=26u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1860 50 0 1 {name=ld5a lab=SB1}
+C {lab_pin.sym} 1860 110 0 1 {name=ld5b lab=SB}
+C {sg13g2_pr/rhigh.sym} 2380 80 0 0 {name=RDSB2
+w=1u
+l=26u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2380 50 0 1 {name=ld6a lab=SB2}
+C {lab_pin.sym} 2380 110 0 1 {name=ld6b lab=SB}
+C {sg13g2_pr/rhigh.sym} 3260 80 0 0 {name=RDRB1
+w=1u
+l=26u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 3260 50 0 1 {name=ld7a lab=SBR1}
+C {lab_pin.sym} 3260 110 0 1 {name=ld7b lab=SBR}
+C {sg13g2_pr/rhigh.sym} 3780 80 0 0 {name=RDRB2
+w=1u
+l=26u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 3780 50 0 1 {name=ld8a lab=SBR2}
+C {lab_pin.sym} 3780 110 0 1 {name=ld8b lab=SBR}
