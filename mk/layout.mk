@@ -16,3 +16,21 @@ clean-layout:
 	rm -rf build/layout
 
 .PHONY: layout clean-layout
+
+# PICTURES OF THE DRAWN CELLS
+# Magic flattens each cell, a Tcl script draws its main layers into a PPM and
+# ImageMagick turns that into a PNG.
+layout-plots: $(DRAWN:%=doc/plots/%.png)
+
+doc/plots/%.png: build/layout/%.gds scripts/layout_plot.tcl scripts/layout_picture.tcl
+	@rm -rf build/plots/$* && mkdir -p build/plots/$*
+	cp $< build/plots/$*/$*.gds
+	cd build/plots/$* && PLOT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../../scripts/layout_plot.tcl > magic.log 2>&1 < /dev/null
+	tclsh scripts/layout_picture.tcl build/plots/$*/$*_flat.gds build/plots/$*/$*.ppm 900
+	convert build/plots/$*/$*.ppm -strip $@
+
+# the project's own measure of LU.b and the wide-line spacing
+rules: layout
+	tclsh scripts/rules.tcl $(DRAWN:%=build/layout/%.gds)
+
+.PHONY: layout-plots rules

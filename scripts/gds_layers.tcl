@@ -154,3 +154,54 @@ proc gds::Real8Bytes {value} {
     set mantissa [expr {wide(round($value * (1 << 56)))}]
     return [binary format W [expr {(($sign | $exponent) << 56) | $mantissa}]]
 }
+
+# Returns every boundary of a flat GDS file as {layer datatype {x y x y ...}},
+# in microns.
+proc gds::boundaries {path} {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set size [string length $data]
+    if {$size == 0} {
+        error "gds: $path is empty"
+    }
+    set position 0
+    set unit ""
+    set shapes {}
+    set inside 0
+    while {$position < $size} {
+        if {$position + 4 > $size} {
+            error "gds: $path is cut off at byte $position"
+        }
+        binary scan $data @${position}Sucucu length type datatype
+        if {$length < 4 || $position + $length > $size} {
+            error "gds: $path has a bad record at byte $position"
+        }
+        set payload [string range $data [expr {$position + 4}] [expr {$position + $length - 1}]]
+        switch -- $type {
+            3 { set unit [Real8 [string range $payload 8 15]] }
+            8 { set inside 1; set layer ""; set kind 0; set points {} }
+            13 { binary scan $payload S layer }
+            14 { binary scan $payload S kind }
+            16 {
+                if {$inside} {
+                    binary scan $payload I* points
+                }
+            }
+            17 {
+                if {$inside && $layer ne ""} {
+                    lappend shapes [list $layer $kind [lmap value $points {expr {$value * $unit * 1e6}}]]
+                }
+                set inside 0
+            }
+        }
+        if {$type == 4} {
+            break
+        }
+        incr position $length
+    }
+    if {$unit eq ""} {
+        error "gds: $path has no UNITS record"
+    }
+    return $shapes
+}
