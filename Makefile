@@ -23,7 +23,7 @@ tests:
 	tclsh tests/run.tcl
 
 # every configuration in signoff/, whole
-check: netlist
+check: netlist layout
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
@@ -34,3 +34,14 @@ plots:
 
 clean: clean-netlist clean-devices clean-layout
 	rm -rf build/signoff spec
+
+# RUNS OUTSIDE CI, each recorded in doc/corners.rst
+# crossings of the specification's ranges, on the benches of crossings/
+crossings: netlist layout
+	signoff run crossings/coltrac_crossings.toml --out build/signoff/crossings -v
+
+# 200 fixed-seed mismatch samples of the offset and convey benches at typical
+mismatch200: netlist layout
+	signoff sim signoff/coltrac.toml offset convey --corner tt_3v3_27c --samples 200 --out build/signoff/mismatch200
+
+.PHONY: crossings mismatch200

@@ -15,6 +15,9 @@ Rcol XI YS 100meg
 Vxm XI X 0
 
 .control
+* Iz is a small difference of large tail currents: the default tolerance left up
+* to 0.4 uA of solver error in a mismatch sample of the extracted netlists.
+option reltol=1e-6
 save i(vxm) i(vzm) v(x) v(y) i(vdd) i(vtail15) i(vtail17)
 dc Ix 0 200u 2u
 let ib = 0.75 * i(vtail15)

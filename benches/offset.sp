@@ -11,6 +11,9 @@ Rcol XI YS 100meg
 Vxm XI X 0
 
 .control
+* Iz is a small difference of large tail currents: at the default tolerance the
+* operating point of the extracted netlists read up to 1.2 uA of solver error.
+option reltol=1e-7
 op
 let iz_ua = i(vzm) * 1e6
 let vxy_mv = (v(x) - v(y)) * 1e3

@@ -64,3 +64,43 @@ Second review
      - Breaks the tracking of Iz, which the bandwidth row alone does not see.
      - L and U reach the amplifiers through an RC low-pass (rhigh 300 squares, cmim 50 um square) with its pole near 100 kHz, more than ten times below the 1.4 to 2.7 MHz crossovers. With the filters shorted at ss_3v0_125c, |Iz/Ix + 1| from 10 kHz to 1 MHz rises from 0.036 to 0.17 at -200 uA and from 0.011 to 0.094 at Ix = 0 (one ac run at Vy = 1.2 and 2.0 V; at +200 uA that run's operating point was the dead state, which the row ac_operating_point reports, so it gives no figure).
      - Project row tail_filter_error (|Iz/Ix + 1| from 10 kHz to 1 MHz at most 0.1 at Ix = -200, 0 and +200 uA, every corner, ac bench, worst 0.063). Up to 10 MHz the figure is the stretch row tracking_error, which the roll-off of the current gain itself dominates.
+
+Review of the first schematic
+-----------------------------
+
+The first circuit's netlists, benches and CI were read and run again, and its loops were measured at other breaks.
+Finding 10 was checked by simulation and needed no change.
+Figures are from the schematic at the four locked corners unless a line says otherwise; the extracted ones come from ``make check`` with the three drawn cells extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 38 30
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - 8. The Y-to-X margin was read at XS, where the Miller path from X stays closed. At the break common to both paths it read 30 deg at ss_3v0_m40c, ±200 uA.
+     - The phase_margin row missed as the specification means it.
+     - The core brings the Miller capacitor's X side out as XC, and the loop bench breaks X on its driver side with XS and XC on the load side. The compensation was mended with 8 uA more through the cascode M10, a 1 pF load at G and a 34 um Miller capacitor (five attempts in the failures note).
+     - Row phase_margin at every corner, Ix = -200, 0, +200 uA, Vy = 1.2 and 2.0 V (loop bench, common break, crossover printed beside it); the XS figure stays as a diagnostic (xs_pm_deg). Stretch row current_gain_peaking (at most 1 dB). Loop test: four probes, each on a loop with its own load and closed-form margin.
+   * - 9. The plan's loop targets were written for the XS break: under a 9 MHz ceiling the Iz bandwidth would fall near 3 MHz.
+     - The plan's targets could not all be met.
+     - The targets are read at the common break: the slowest case crosses at 9.3 MHz (ss_3v0_125c, Ix = 0) and the Iz bandwidth is at least 14 MHz. The spread of gm_o at full scale shrank with the mended bias law (IB at ±200 uA of 272 to 311 uA).
+     - Loop bench (ugb_mhz beside pm_deg); row bandwidth.
+   * - 10. The tail loops are read with their local Miller loops closed.
+     - None: checked.
+     - A break on the gate net would join the amplifier's non-inverting path and the Miller capacitor into a positive local loop. The rows stay read at the amplifier output, where the loop left closed is one transistor with a drain-gate capacitor.
+     - Rows lower_loop_phase_margin and upper_loop_phase_margin; tailstep bench (stretch rows tail_step_ringing and tail_step_ringing_lower).
+   * - 11. The bias block had simple mirrors where the specification names cascode mirrors.
+     - The block differed from its description, and branch currents followed the rail.
+     - IREF runs through two stacked diodes whose top is the NMOS cascode gate, MN1 is cascoded by MN1C, and a stacked PMOS diode pair gives the PMOS cascode gate VBPC. The input tail (0.2 V at Vy = 1.2 V), the PMOS shifter tails and the VCN leg stay simple mirrors, with the reason beside each. The idle IB still moves by 2.2 % from 3.0 to 3.6 V at tt_3v3_27c, through the simple legs in the output stage.
+     - Stretch row idle_ib_supply (supply bench, at most 1 %, missed at 2.19 %).
+   * - 12. Start-up with the column current flowing was not a row.
+     - A part that powers up with its column active could stay dead.
+     - At -200 uA the tails settled 5.8 us after the ramp at ss_3v0_m40c, held back by the 100 kHz filters on L and U. Those filters now sit near 150 kHz.
+     - Project rows startup_full_scale (Ix = ±200 uA, at most 5 us) and startup_operating_point (|Vx - Vy| at the end, at most 10 mV, Ix = -200, 0, +200 uA) at every corner.
+   * - 13. A full-scale column step leaves X off Y for about a microsecond.
+     - The read-out is wrong at short integration windows; no specification row sees it.
+     - No change here: a boost leaf between D18 and D16 is planned after the specification stands, so the drawn output stage keeps G, VR, D16 and D18 on its pins.
+     - Project rows step_x_excursion and step_settling, open in signoff/pending with their attempts.

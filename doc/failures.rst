@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first circuit, with its cause and what we changed.
-All runs are on the schematic.
+Each entry is a failure met while building the circuit and its layout, with its cause and what we changed.
+Runs are on the schematic unless an entry names the extracted layout.
 
 Miller loop left open by the Y-to-X break
 -----------------------------------------
@@ -99,3 +99,63 @@ Column step drives X to the rail
 
 - Analysis: even a loop that held X with a 50 MHz crossover would let a 200 uA step with a 10 ns edge move the 5 pF bit-line by about 200 uA / (5 pF 2 pi 50 MHz) = 130 mV, so the 50 mV excursion row is out of reach for this output stage. The settling row looks reachable with a faster bias path that stays out of the small-signal band.
 - Fix: none yet. The case stays as the open rows step_x_excursion and step_settling.
+
+Y-to-X margin read at the common break
+--------------------------------------
+
+- Symptom: with X broken on its driver side and both XS and the Miller capacitor on the load side, the loop read 30 to 37 deg (crossover 43 to 66 MHz), while the XS break had read 62.9 deg. |Iz/Ix| peaked by up to 5 dB.
+- Cause: above the zero of the outer path (about 3 MHz) the loop rests on the Miller path through the cascode M10, whose input pole gm10/Cc sat at 17 MHz, below the crossover. The ratio of gm10 to the outer transconductance was 4.6 at ss_3v0_m40c (250 uS against 54 uS), which caps the phase lead between the zero and the pole. The input pair cannot go to a lower gm/ID, because its tail keeps only 0.19 V at Vy = 1.2 V.
+- Attempts, each a loop and ac run of the explore decks at the named corners:
+
+  1. A load capacitor at G alone (0.5, 1 and 2 pF, same Cc): 44.8 to 57.4 deg at ss_3v0_m40c and Ix = 0, but 21 deg at ss_3v0_125c and ±200 uA, where the crossover fell to 3 MHz. There IB reached only 207 uA, so the weak side of the FCS carried 3.5 uA (next entry).
+  2. The bias law mended (next entry) and 1 or 2 pF at G: 52 to 62 deg over the four corners, Ix = -200, 0 and +200 uA.
+  3. A series R-C lead at G (2 to 8 kOhm with 4 to 8 pF): margins from 0.4 to 114 deg over the cases and the Iz bandwidth down to 2 to 7 MHz. Dropped.
+  4. A scan of Cc (28 to 48 um square) against the G load (0.5 to 3 pF): no pair gave more than about 62 deg at every case.
+  5. 16 uA more through M10 from a PMOS source into G and an NMOS sink at its source, mirrored from VBP and VBN: 62 to 76 deg, but 7 to 11 mV of systematic Vx offset, from channel-length modulation in the VBP leg.
+
+- Fix: 8 uA more through M10 (cascode boost in coltrac_input) from MPA and MNA, which copy one local 2 uA reference (MPAR into MNAR, MNB into MPBR) at L = 16 um, with MPA cascoded by MPAC from the new VBPC. Cc is 34 um square and CG 25 um square. The margin reads 67.7 to 73.7 deg and the Iz bandwidth at least 14 MHz at every corner (explore decks on the schematic netlists), the systematic Vx offset at most 0.6 mV, and the Vx sigma 2.43 mV over 30 samples (2.21 mV over 100). Copies of VBN and VBP in weak inversion had given 3.24 mV.
+
+IB at full scale stops short when hot
+-------------------------------------
+
+- Symptom: IB at ±200 uA read 207 uA at ss_3v0_125c against 311 uA at ss_3v0_m40c, outside the 260 to 320 uA window at three corners.
+- Cause: the up-shifter's load was rhigh, which falls by a fifth at 125 C, so its idle drop shrank to 0.52 V and the output clipped at VDD at 200 uA. The gain of the strong-inversion pair also fell by half from cold to hot.
+- Fix: shifter loads of rppd (0.5 um by 750 um, flat with temperature) and source degeneration by rhigh (21 um NMOS, 26 um PMOS), whose fall when hot lifts the gain as the FCS needs more drive. Shifter devices 8u/2u and 16u/2u. IB at ±200 uA now reads 272 to 311 uA over the four corners (explore DC sweeps).
+
+Bias block that cannot start
+----------------------------
+
+- Symptom: after the cascodes went into coltrac_bias, the DC solve failed with gmin and source stepping.
+- Cause: the NMOS cascode gate came from a diode stack fed by a PMOS copy of VBP, and VBP's own current ran through that cascode, so zero current was a solution.
+- Fix: IREF runs through two stacked diodes (MC over MN0), so the cascode gate comes straight from the reference.
+
+Start-up with the full column current
+-------------------------------------
+
+- Symptom: with -200 uA flowing during the supply ramp, the tails settled 5.77 us after the ramp at ss_3v0_m40c.
+- Cause: the tails overshoot to about 900 uA during the ramp and recover only as the 100 kHz filters on L and U catch up, since each amplifier compares the fast mirror input with a slow copy of its tail node.
+- Trials (startup bench at ss_3v0_m40c): an RC filter on each replica drive as well gave 0.73 us at Ix = 0 but still 5.77 us at -200 uA; faster drive filters (rhigh 50 um, cmim 21 um) gave 5.28 us.
+- Fix: the L and U filters at 200 squares (about 150 kHz): 3.71 us at -200 uA and 1.02 us at +200 uA. |Iz/Ix + 1| from 10 kHz to 1 MHz stays at 0.066 at ss_3v0_125c (0.066 before).
+
+Tail current lost after extraction
+----------------------------------
+
+- Symptom: the convey, startup and tailstep benches read the tails from device currents, which the extracted netlist, with its devices renumbered, does not have.
+- Fix: the sources of M15 to M18 are strapped to two ports of their own, VDDT and VSST, which the top ties to the rails. Benches that need the tail current put an ammeter there and take three quarters of the strap current, since the mirror input shares the strap.
+
+Layout traps
+------------
+
+- The MOS generator takes its parameters flat, not as a braced list, and places a cell by its bounding box. Cells are placed by origin with getcell.
+- Its gate vias leave Metal2 0.1 to 0.2 um from the source and drain strips, so the drawn cells contact the gates with their own vias.
+- Fingers of HV PMOS drawn as separate cells each carry pSD and thick oxide, which sets a pitch of at least 4.08 um for 7.4u/2u fingers (pSD.b, TGO.e).
+- Unit MIM capacitors on a 26.2 um pitch leave TopMetal1 gaps under TM1.b. One TopMetal1 plate spans the array.
+- Magic writes rhigh and rppd without EXTBlock, and rhigh without nSD. The layout scripts add both over each bar, equal to the pSD box that Magic draws there (Rhi.b), on the 5 nm grid. A first try with 33.335 um bars put them off the grid.
+- The extracted output stage counts the tail gates' poly over the well as wiring capacitance (PG to VDD 318 fF, NG to VSS 131 fF), about what the device model already holds. The tail loops keep their margins with it (ss_3v0_125c: 54.1 deg upper, 72.0 deg lower).
+
+Own rule check
+--------------
+
+- Symptom: the first runs of the project's LU.b check flagged NMOS areas 3 um from the tie ring, and the wide-line check found nothing even in a synthetic case with 0.20 um beside a 0.5 um Metal1 line.
+- Cause: KLayout read sized(1.um, 2) as a growth of 1 um across and 2 database units up, and a separation check between a layer and a part of itself skips two shapes that both belong to that part.
+- Fix: the tie area grows with octagon_limit, and the spacing check joins space on the wide part with separation from the narrow part. The tests in tests/run.tcl (group rules) now hold each rule kept and broken.

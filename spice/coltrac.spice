@@ -8,7 +8,7 @@
 * diode stack, so its pin is the NMOS cascode gate.
 .subckt coltrac_core VDD VSS Y X XS XC Z IREF CTL1 CTL0 NGA NG PGA PG D16 D18 VDDT VSST
 xbias VDD VSS IREF VR VBN VBP VBPC coltrac_bias
-xin VDD VSS Y XS XC G VBN IREF VBP VBPC coltrac_input
+xin VDD VSS Y XS XC G VBN IREF VBP VBPC VR coltrac_input
 xout VDD VSS G X Z VR L U D16 D18 NG PG CTL1 CTL0 VBN VBP VDDT VSST coltrac_output
 xlower VDD VSS D16 L NGA VBP coltrac_comp_lower
 xupper VDD VSS D18 U PGA VBN coltrac_comp_upper

@@ -30,6 +30,10 @@ T {so the two 8 uA copies match} 1040 10 0 0 0.25 0.25 {}
 T {cascode for lambda match} 1300 -440 0 0 0.25 0.25 {}
 T {G load, sets the inner} 1540 -270 0 0 0.25 0.25 {}
 T {loop crossover} 1540 -250 0 0 0.25 0.25 {}
+T {G CLAMPS} 1640 -680 0 0 0.4 0.4 {}
+T {off in use, G within a Vt of VR} 1760 -620 0 0 0.25 0.25 {}
+T {keep G from lifting L and D16 with} 1760 -480 0 0 0.25 0.25 {}
+T {the column current at power-up} 1760 -460 0 0 0.25 0.25 {}
 T {WIRE LOADS (ESTIMATES)} -160 100 0 0 0.4 0.4 {}
 N 20 -400 100 -400 {lab=N1}
 N 100 -400 180 -400 {lab=N1}
@@ -70,6 +74,7 @@ C {ipin.sym} -380 -300 0 0 {name=p7 lab=VBN}
 C {ipin.sym} -380 -270 0 0 {name=p8 lab=VBNC}
 C {ipin.sym} -380 -240 0 0 {name=p9 lab=VBP}
 C {ipin.sym} -380 -210 0 0 {name=p10 lab=VBPC}
+C {ipin.sym} -380 -180 0 0 {name=p11 lab=VR}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 1 {name=M6
 l=4u
 w=16u
@@ -314,3 +319,27 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1500 -280 0 0 {name=l52 lab=G}
 C {lab_pin.sym} 1500 -220 0 0 {name=l53 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -560 0 0 {name=MCLP
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1680 -560 0 0 {name=l81 lab=VR}
+C {lab_pin.sym} 1720 -590 0 1 {name=l82 lab=G}
+C {lab_pin.sym} 1720 -530 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 1720 -560 0 1 {name=l84 lab=G}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -420 0 0 {name=MCLN
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1680 -420 0 0 {name=l85 lab=VR}
+C {lab_pin.sym} 1720 -450 0 1 {name=l86 lab=VDD}
+C {lab_pin.sym} 1720 -390 0 1 {name=l87 lab=G}
+C {lab_pin.sym} 1720 -420 0 1 {name=l88 lab=VSS}
