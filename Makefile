@@ -38,10 +38,10 @@ clean: clean-netlist clean-devices clean-layout
 # RUNS OUTSIDE CI, each recorded in doc/corners.rst
 # crossings of the specification's ranges, on the benches of crossings/
 crossings: netlist layout
-	signoff run crossings/coltrac_crossings.toml --out build/signoff/crossings -v
+	signoff run crossings/coltrac_crossings.toml --out build/signoff/crossings -v $(if $(JOBS),-j $(JOBS))
 
 # 200 fixed-seed mismatch samples of the offset and convey benches at typical
 mismatch200: netlist layout
-	signoff sim signoff/coltrac.toml offset convey --corner tt_3v3_27c --samples 200 --out build/signoff/mismatch200
+	signoff sim signoff/coltrac.toml offset convey --corner tt_3v3_27c --samples 200 --out build/signoff/mismatch200 $(if $(JOBS),-j $(JOBS))
 
 .PHONY: crossings mismatch200

@@ -105,7 +105,7 @@ Y-to-X margin read at the common break
 
 - Symptom: with X broken on its driver side and both XS and the Miller capacitor on the load side, the loop read 30 to 37 deg (crossover 43 to 66 MHz), while the XS break had read 62.9 deg. |Iz/Ix| peaked by up to 5 dB.
 - Cause: above the zero of the outer path (about 3 MHz) the loop rests on the Miller path through the cascode M10, whose input pole gm10/Cc sat at 17 MHz, below the crossover. The ratio of gm10 to the outer transconductance was 4.6 at ss_3v0_m40c (250 uS against 54 uS), which caps the phase lead between the zero and the pole. The input pair cannot go to a lower gm/ID, because its tail keeps only 0.19 V at Vy = 1.2 V.
-- Attempts, each a loop and ac run of the explore decks at the named corners:
+- Attempts, each a loop and current-gain run of a working deck (the loop bench's Y-to-X break with the ac bench's Iz/Ix, on copies of the schematic netlists edited by hand, not kept) at the named corners:
 
   1. A load capacitor at G alone (0.5, 1 and 2 pF, same Cc): 44.8 to 57.4 deg at ss_3v0_m40c and Ix = 0, but 21 deg at ss_3v0_125c and ±200 uA, where the crossover fell to 3 MHz. There IB reached only 207 uA, so the weak side of the FCS carried 3.5 uA (next entry).
   2. The bias law mended (next entry) and 1 or 2 pF at G: 52 to 62 deg over the four corners, Ix = -200, 0 and +200 uA.
@@ -113,14 +113,14 @@ Y-to-X margin read at the common break
   4. A scan of Cc (28 to 48 um square) against the G load (0.5 to 3 pF): no pair gave more than about 62 deg at every case.
   5. 16 uA more through M10 from a PMOS source into G and an NMOS sink at its source, mirrored from VBP and VBN: 62 to 76 deg, but 7 to 11 mV of systematic Vx offset, from channel-length modulation in the VBP leg.
 
-- Fix: 8 uA more through M10 (cascode boost in coltrac_input) from MPA and MNA, which copy one local 2 uA reference (MPAR into MNAR, MNB into MPBR) at L = 16 um, with MPA cascoded by MPAC from the new VBPC. Cc is 34 um square and CG 25 um square. The margin reads 67.7 to 73.7 deg and the Iz bandwidth at least 14 MHz at every corner (explore decks on the schematic netlists), the systematic Vx offset at most 0.6 mV, and the Vx sigma 2.43 mV over 30 samples (2.21 mV over 100). Copies of VBN and VBP in weak inversion had given 3.24 mV.
+- Fix: 8 uA more through M10 (cascode boost in coltrac_input) from MPA and MNA, which copy one local 2 uA reference (MPAR into MNAR, MNB into MPBR) at L = 16 um, with MPA cascoded by MPAC from the new VBPC. Cc is 34 um square and CG 25 um square. The margin reads 67.7 to 73.7 deg and the Iz bandwidth at least 14 MHz at every corner (the same working deck on the schematic netlists; ``make check`` gives the row's figures), the systematic Vx offset at most 0.6 mV, and the Vx sigma 2.43 mV over 30 samples (2.21 mV over 100). Copies of VBN and VBP in weak inversion had given 3.24 mV.
 
 IB at full scale stops short when hot
 -------------------------------------
 
 - Symptom: IB at ±200 uA read 207 uA at ss_3v0_125c against 311 uA at ss_3v0_m40c, outside the 260 to 320 uA window at three corners.
 - Cause: the up-shifter's load was rhigh, which falls by a fifth at 125 C, so its idle drop shrank to 0.52 V and the output clipped at VDD at 200 uA. The gain of the strong-inversion pair also fell by half from cold to hot.
-- Fix: shifter loads of rppd (0.5 um by 750 um, flat with temperature) and source degeneration by rhigh (21 um NMOS, 26 um PMOS), whose fall when hot lifts the gain as the FCS needs more drive. Shifter devices 8u/2u and 16u/2u. IB at ±200 uA now reads 272 to 311 uA over the four corners (explore DC sweeps).
+- Fix: shifter loads of rppd (0.5 um by 750 um, flat with temperature) and source degeneration by rhigh (21 um NMOS, 26 um PMOS), whose fall when hot lifts the gain as the FCS needs more drive. Shifter devices 8u/2u and 16u/2u. IB at ±200 uA now reads 272 to 311 uA over the four corners (DC sweeps of a working deck on the schematic netlists).
 
 Bias block that cannot start
 ----------------------------
@@ -159,3 +159,17 @@ Own rule check
 - Symptom: the first runs of the project's LU.b check flagged NMOS areas 3 um from the tie ring, and the wide-line check found nothing even in a synthetic case with 0.20 um beside a 0.5 um Metal1 line.
 - Cause: KLayout read sized(1.um, 2) as a growth of 1 um across and 2 database units up, and a separation check between a layer and a part of itself skips two shapes that both belong to that part.
 - Fix: the tie area grows with octagon_limit, and the spacing check joins space on the wide part with separation from the narrow part. The tests in tests/run.tcl (group rules) now hold each rule kept and broken.
+
+Dead state at power-up when hot
+-------------------------------
+
+- Symptom: in the crossing run, with +200 uA flowing during the supply ramp, X ended 2.4 V above Y at fs_3v6_125c and sf_3v6_125c, and the loop bench's transient start found the same state at ff_3v0_125c and fs_3v6_125c.
+- Cause: X rose above VDD before the loop was alive and drove G to the rail. M11 then followed G as a source follower and lifted L to 2.47 V, the lower tail loop lifted D16 with it, and the series path between D18 (2.93 V) and D16 had no headroom left, so IB stayed at its idle value and could not take the column current.
+- Fix: two clamp devices at G in coltrac_input, a PMOS (body at its source) and an NMOS, both gated by VR. They conduct only when G is a threshold away from VR, beyond its full-scale excursion, and keep L and D16 low enough for the series path. The case at fs_3v6_125c then settled 1.9 us after the ramp (startup bench), and the loop and start-up rows at ff_3v0_125c held.
+
+Solver error in the Iz operating point
+--------------------------------------
+
+- Symptom: with the output stage extracted, the Iz offset sigma read 0.74 uA over 30 samples against 0.35 uA on the schematic, and with every device's mismatch switched off Iz still read +1.22 or -1.22 uA from one seed to the next.
+- Cause: Iz is the difference of two 65 uA tails, and ngspice stopped the operating point at the default relative tolerance of 1e-4 with about 1.2 uA left in it. The extracted netlist's many more nodes made the error show.
+- Fix: the offset bench solves its operating point at reltol 1e-7 (Iz sigma 0.37 uA over 30 samples, extracted) and the convey bench its sweeps at 1e-6, which moves no figure of the nominal sweep and costs about a quarter more time.

@@ -109,3 +109,24 @@ Tests
      - Every routine rejects empty lists and lists of unequal length.
    * - post
      - Each bench's post step runs on a raw file from a synthetic deck with the bench's file and vector names. Convey reads Iz = -0.99 Ix + 0.5 uA (1 % gain error, 2.5 uA error), r_x = 2 Ohm and IB = 65 uA + 1.2 \|Ix\|. Ac reads a one-pole 10 MHz current gain (0.707 at 10 MHz, 0.0995 at 1 MHz). Loop reads 60.9 degrees at all three probes. Startup and step pick the slower of two exponentials in either order. Thd reads 1 % third harmonic. Tailstep reads a 20 % spike and a damped cosine with 38.7 % overshoot and 14.2 % undershoot. Every post step fails on an empty and on a garbled raw file.
+
+Rule check of the drawn cells
+-----------------------------
+
+Beside signoff's DRC, ``make rules`` measures two of the kit's rules on the drawn cells with a runset of our own (``rules/coltrac_rules.drc``, run by KLayout from ``scripts/rules.tcl``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Figure
+     - Rule as measured
+   * - ``lu_b``
+     - Parts of N+ areas outside an n-well (Activ without pSD, outside NWell) that lie more than 20 um from a substrate tie (Activ with pSD outside NWell, off the gate). The tie area grows in twenty 1 um octagonal steps.
+   * - ``wide_space``
+     - Edge pairs closer than the wide-line space beside metal wider than the rule's width, over a parallel run above the rule's length: Metal1 wider than 0.3 um needs 0.22 um over 1 um; Metal2 to Metal5 wider than 0.39 um need 0.24 um over 1 um; Metal1 to Metal5 wider than 10 um need 0.6 um over 10 um; TopMetal2 wider than 5 um needs 5 um over 50 um.
+
+Each cell prints both counts, and any count above zero fails. A missing, empty or unreadable layout, a KLayout failure or a report without both sections is an error.
+The tests (group rules) write small layouts with a known answer, each rule kept and broken, through ``gds::write_boxes`` in ``scripts/gds_layers.tcl``.
+
+``make layout-plots`` draws the pictures in doc/plots: Magic flattens each cell, and ``scripts/layout_picture.tcl`` fills its main layers into a PPM that ImageMagick turns into a PNG.
