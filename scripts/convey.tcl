@@ -3,20 +3,25 @@ source [file join $here rawfile.tcl]
 source [file join $here measure.tcl]
 
 set plots [raw::read [raw::bench_file convey.raw]]
-if {[llength $plots] != 2} {
-    error "convey.raw holds [llength $plots] plots, not the two half sweeps"
+if {[llength $plots] != 3} {
+    error "convey.raw holds [llength $plots] plots, not the two half sweeps and the point at zero"
 }
 
 # JOIN THE HALF SWEEPS
+# Each sweep's first point is a fresh operating point at Ix = 0, which the third
+# plot holds at a tighter tolerance, so it takes their place.
 set ix {}
 set iz {}
 set vxy {}
 set idd {}
 set ib {}
-foreach plot $plots {
-    foreach a [raw::vector $plot i(vxm)] z [raw::vector $plot i(vzm)] \
-            x [raw::vector $plot v(x)] y [raw::vector $plot v(y)] d [raw::vector $plot i(vdd)] \
-            b [raw::vector $plot ib] {
+foreach plot $plots first {1 1 0} {
+    if {[raw::vector $plot i(vxm)] eq "" || [llength [raw::vector $plot i(vxm)]] <= $first} {
+        error "convey.raw: a plot has no points after its first"
+    }
+    foreach a [lrange [raw::vector $plot i(vxm)] $first end] z [lrange [raw::vector $plot i(vzm)] $first end] \
+            x [lrange [raw::vector $plot v(x)] $first end] y [lrange [raw::vector $plot v(y)] $first end] \
+            d [lrange [raw::vector $plot i(vdd)] $first end] b [lrange [raw::vector $plot ib] $first end] {
         lappend ix $a
         lappend iz $z
         lappend vxy [expr {$x - $y}]
