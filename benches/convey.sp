@@ -15,23 +15,19 @@ Rcol XI YS 100meg
 Vxm XI X 0
 
 .control
-* Iz is a small difference of large tail currents. The first point of a sweep is
-* a fresh operating point, which read up to 1.3 uA of solver error at the default
-* and at 1e-6, so the point at Ix = 0 comes from its own operating point at 1e-8
-* and the post step drops the first point of each sweep.
-save i(vxm) i(vzm) v(x) v(y) i(vdd) i(vtail15) i(vtail17)
-option reltol=1e-8
-op
-let ib = 0.75 * i(vtail15)
-settype notype ib
+* Iz is a small difference of large tail currents, and the first point of a sweep
+* is a fresh operating point, which read up to 1.3 uA of solver error. So the
+* positive sweep starts one step below zero, the negative one at zero, and the
+* post step drops the first point of each.
 option reltol=1e-6
-dc Ix 0 200u 2u
+save i(vxm) i(vzm) v(x) v(y) i(vdd) i(vtail15) i(vtail17)
+dc Ix -2u 200u 2u
 let ib = 0.75 * i(vtail15)
 settype notype ib
 dc Ix 0 -200u -2u
 let ib = 0.75 * i(vtail15)
 settype notype ib
 
-write convey.raw dc1.all dc2.all op1.all
+write convey.raw dc1.all dc2.all
 .endc
 .end

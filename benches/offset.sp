@@ -11,12 +11,13 @@ Rcol XI YS 100meg
 Vxm XI X 0
 
 .control
-* Iz is a small difference of large tail currents: at the default tolerance the
-* operating point of the extracted netlists read up to 1.2 uA of solver error.
-option reltol=1e-7
-op
-let iz_ua = i(vzm) * 1e6
-let vxy_mv = (v(x) - v(y)) * 1e3
+* Iz is a small difference of large tail currents, and a fresh operating point read
+* up to 1.2 uA of solver error. The point at Ix = 0 is the second of a short sweep,
+* which starts from its neighbour's solution.
+option reltol=1e-6
+dc Ix -2u 0 2u
+let iz_ua = i(vzm)[1] * 1e6
+let vxy_mv = (v(x)[1] - v(y)[1]) * 1e3
 echo "iz_ua = $&iz_ua"
 echo "vxy_mv = $&vxy_mv"
 .endc

@@ -63,6 +63,9 @@ Vx sigma
 
 Every pair in the signal path counts: M1/M2 (8u/8u, 1.24 mV), the PMOS loads M3/M4 (8u/4u, 1.12 mV referred to the input), and the mirrors M6/M7 and M8/M9 with about 0.5 and 0.6 mV.
 Together they give about 1.9 to 2.2 mV.
+The cascode boost adds the mismatch of its two 8 uA copies, which enters G against the 54 uS of the outer path.
+Copied from VBN and VBP in weak inversion it added about 2.4 mV (3.24 mV in all, 30 samples).
+Copied from one local 2 uA reference at L = 16 um, each copy matches to about 0.3 %, or about 0.9 mV at the input.
 
 Check against the runs
 ----------------------

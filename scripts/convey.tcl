@@ -3,19 +3,20 @@ source [file join $here rawfile.tcl]
 source [file join $here measure.tcl]
 
 set plots [raw::read [raw::bench_file convey.raw]]
-if {[llength $plots] != 3} {
-    error "convey.raw holds [llength $plots] plots, not the two half sweeps and the point at zero"
+if {[llength $plots] != 2} {
+    error "convey.raw holds [llength $plots] plots, not the two half sweeps"
 }
 
 # JOIN THE HALF SWEEPS
-# Each sweep's first point is a fresh operating point at Ix = 0, which the third
-# plot holds at a tighter tolerance, so it takes their place.
+# Each sweep's first point is a fresh operating point, which the bench places one
+# step before the range it reads, so it is dropped.
 set ix {}
 set iz {}
 set vxy {}
 set idd {}
 set ib {}
-foreach plot $plots first {1 1 0} {
+foreach plot $plots {
+    set first 1
     if {[raw::vector $plot i(vxm)] eq "" || [llength [raw::vector $plot i(vxm)]] <= $first} {
         error "convey.raw: a plot has no points after its first"
     }

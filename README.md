@@ -8,7 +8,7 @@ Coltrac is a class-AB negative second-generation current conveyor (CCII-) for th
   5 pF ═╧══ X ════════╧══════════════┘ series path M18, M19 to M22, M16
                  Miller from X           M15/M16 gates ◄── coltrac_comp_lower ◄── D16, L
                                          M17/M18 gates ◄── coltrac_comp_upper ◄── D18, U
-  IREF ──► coltrac_bias ──► VBN, VBP, VBNC, VR = VDD/2
+  IREF ──► coltrac_bias ──► VBN, VBP, VBPC, cascode gate at IREF, VR = VDD/2
 ```
 
 The accuracy rests on Kirchhoff's law at the two tail nodes, Iz + Ix = I15 - I17. Both tails mirror one series current, and the two compensation amplifiers hold each mirror input's drain at its tail's drain, so channel-length modulation cancels. The dynamic bias (CMOS pairs in the series path, driven from G through level shifters and an RC filter) keeps the quiescent current low and lets the tails grow with |Ix|. There is no synthesised logic. The two code pins CTL1 and CTL0 drive thick-oxide switches directly, because the kit's standard cells are 1.2 V devices and the IP has only the 3.3 V rail. The logic items of the check (bench around the model, reset test, OpenROAD flow and slack, logic fault) therefore do not apply.
@@ -43,22 +43,25 @@ The main job, the whole circuit at typical (the convey sweep at tt_3v3_27c):
 
     make typical
 
-The tests of the measurement scripts:
+The tests of the measurement scripts and of the rule check:
 
     make tests
 
-`make sim BENCH=loop CORNER=ss_3v0_125c` runs one bench at one corner, `make check` runs signoff on every configuration in `signoff/`, `make devices` rewrites the device table in doc/devices.rst, and `make plots` redraws doc/plots from the last `make check` (it needs gnuplot). CI runs `bash .ci/run`.
+`make sim BENCH=loop CORNER=ss_3v0_125c` runs one bench at one corner, and `make check` runs signoff on every configuration in `signoff/`. `make layout` draws the three drawn cells from their Magic scripts, `make rules` measures LU.b and the wide-line spacing on them with the project's own runset, and `make layout-plots` redraws their pictures (it needs ImageMagick). `make crossings` and `make mismatch200` are the runs outside CI that doc/corners.rst records. `make devices` rewrites the device table in doc/devices.rst, and `make plots` redraws the curves in doc/plots from the last `make check` (it needs gnuplot). CI runs `bash .ci/run`.
 
-The project needs `signoff`, the sign-off command installed on the machine, besides xschem, ngspice, netgen, Tcl with tcllib and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending` the verdict is SIGNOFF OPEN, and Coltrac is not signed off.
+The project needs `signoff`, the sign-off command installed on the machine, besides xschem, ngspice, Magic, netgen, KLayout, Tcl with tcllib and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending` the verdict is SIGNOFF OPEN, and Coltrac is not signed off.
 
 ## Layout of the tree
 
 | Path | Content |
 |---|---|
 | xschem/ | the five leaf cells |
+| layout/ | one Magic Tcl script for each drawn cell |
+| rules/ | the project's own runset for LU.b and the wide-line spacing |
 | spice/coltrac.spice | the top, with the loop breaks one level above the leaves |
 | benches/ | ngspice decks of the signoff benches, and the device sweeps |
 | scripts/ | raw-file reader, measurements and post steps in Tcl |
-| tests/ | tests of the measurement scripts, with their inputs in tests/cases |
-| signoff/ | configuration, the locked limits and the pending list |
-| doc/ | design notes, error budget, design review, failures, device table, measurements |
+| tests/ | tests of the measurement scripts and the rule check, with their inputs in tests/cases and the planted layout fault in tests/faults |
+| crossings/ | the configuration of the crossing run outside CI |
+| signoff/ | configurations (the whole circuit, kind models; the drawn output stage, kind analog), the locked limits and the pending list |
+| doc/ | design notes, error budget, design review, failures, device table, measurements, crossings and long mismatch runs |
