@@ -54,7 +54,7 @@ foreach corner $corners {
 }
 gnuplot "set terminal pngcairo size 640,400 font ',10' noenhanced
 set output '[file join $output convey_error.png]'
-set title 'Iz + Ix against Ix, Vy = 1.6 V (schematic, make check)'
+set title 'Iz + Ix against Ix, Vy = 1.6 V (drawn cells extracted, make check)'
 set xlabel 'Ix (uA)'
 set ylabel 'Iz + Ix (uA)'
 set grid
@@ -79,7 +79,7 @@ foreach ix {-200 0 200} {
 }
 gnuplot "set terminal pngcairo size 640,400 font ',10' noenhanced
 set output '[file join $output current_gain.png]'
-set title '|Iz/Ix|, tt_3v3_27c, Vy = 1.2 V (schematic, make check)'
+set title '|Iz/Ix|, tt_3v3_27c, Vy = 1.2 V (drawn cells extracted, make check)'
 set xlabel 'frequency (Hz)'
 set ylabel '|Iz/Ix| (dB)'
 set logscale x
@@ -98,7 +98,7 @@ write_columns $data [list [lmap t [raw::vector $plot time] {expr {1e6 * $t}}] \
     [lmap i [raw::vector $plot i17] {expr {1e6 * abs($i)}}]]
 gnuplot "set terminal pngcairo size 640,400 font ',10' noenhanced
 set output '[file join $output startup.png]'
-set title 'Tail currents after a 10 us supply ramp, ss_3v0_m40c (schematic, make check)'
+set title 'Tail currents after a 10 us supply ramp, ss_3v0_m40c (drawn cells extracted, make check)'
 set xlabel 'time (us)'
 set ylabel 'current (uA)'
 set grid

@@ -15,27 +15,30 @@ The accuracy rests on Kirchhoff's law at the two tail nodes, Iz + Ix = I15 - I17
 
 ## Results
 
-All figures below come from one whole run, `make check`, on the schematic netlists (xschem leaf cells with estimated wire loads, SPICE top), over the four locked corners, Vy and Ix as the rows ask. No layout exists yet, so no figure is extracted, and no model exists yet.
+All figures below come from one whole run of `.ci/run` (`make check`) on a clean clone of this tree, over the four locked corners, Vy and Ix as the rows ask. The output stage and both compensation amplifiers are drawn in Magic and simulated extracted (capacitance only). The input stage and the bias block are xschem schematics with estimated wire loads. No figure comes from a model, because no model exists yet.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| largest \|Iz + Ix\|, typical | ≤ 3 uA | 0.011 uA | tt_3v3_27c | schematic |
-| largest \|Iz + Ix\|, all corners | ≤ 3 uA | 0.070 uA | ss_3v0_m40c, Vy = 1.2 V | schematic |
-| gain error | ≤ 1 % | 0.0086 % | ss_3v0_m40c, Vy = 1.2 V | schematic |
-| residual | ≤ 1 uA | 0.055 uA | ss_3v0_m40c, Vy = 1.2 V | schematic |
-| Iz offset sigma, 30 samples | ≤ 0.6 uA | 0.33 uA | tt_3v3_27c | schematic |
-| Vx - Vy sigma, 30 samples | ≤ 3 mV | 2.16 mV | tt_3v3_27c | schematic |
-| Iz -3 dB bandwidth | ≥ 10 MHz | 21.7 MHz | ss_3v0_125c, +200 uA, Vy = 2.0 V | schematic |
-| Y-to-X phase margin | ≥ 55 deg | 62.9 deg | ff_3v6_m40c, +200 uA, Vy = 2.0 V | schematic |
-| lower tail loop phase margin | ≥ 45 deg | 68.6 deg | ff_3v6_m40c, 0 uA | schematic |
-| upper tail loop phase margin | ≥ 45 deg | 51.5 deg | ff_3v6_m40c, 0 uA, Vy = 2.0 V | schematic |
-| start-up after a 10 us ramp | ≤ 5 us | 2.56 us | ss_3v0_m40c | schematic |
-| rail current at Ix = 0 | ≤ 200 uA | 172 uA | tt_3v3_27c | schematic |
-| r_x (stretch) | ≤ 5 Ohm | 1.38 Ohm | ss_3v0_125c | schematic |
-| THD at 100 uA, 100 kHz (stretch) | ≤ 0.1 % | 0.187 % (missed) | tt_3v3_27c | schematic |
+| largest \|Iz + Ix\|, typical | ≤ 3 uA | 0.018 uA | tt_3v3_27c | extracted core |
+| largest \|Iz + Ix\|, all corners | ≤ 3 uA | 0.137 uA | ss_3v0_125c, Vy = 1.2 V | extracted core |
+| largest \|Iz + Ix\|, other codes | ≤ 3 uA | 0.024 uA | tt_3v3_27c, code 3 | extracted core |
+| gain error | ≤ 1 % | 0.019 % | ss_3v0_125c, Vy = 1.2 V | extracted core |
+| residual | ≤ 1 uA | 0.10 uA | ss_3v0_125c, Vy = 1.2 V | extracted core |
+| Iz offset sigma, 30 samples | ≤ 0.6 uA | 0.37 uA | tt_3v3_27c | extracted core |
+| Vx - Vy sigma, 30 samples | ≤ 3 mV | 2.43 mV | tt_3v3_27c, Vy = 1.2 V | extracted core |
+| Iz -3 dB bandwidth | ≥ 10 MHz | 13.8 MHz | ss_3v0_125c, 0 uA, Vy = 2.0 V | extracted core |
+| Y-to-X phase margin, common break | ≥ 55 deg | 68.3 deg | ss_3v0_125c, +200 uA, Vy = 1.2 V | extracted core |
+| lower tail loop phase margin | ≥ 45 deg | 68.9 deg | ff_3v6_m40c, 0 uA | extracted core |
+| upper tail loop phase margin | ≥ 45 deg | 50.8 deg | ff_3v6_m40c, 0 uA, Vy = 2.0 V | extracted core |
+| start-up after a 10 us ramp | ≤ 5 us | 3.54 us | ss_3v0_m40c | extracted core |
+| rail current at Ix = 0 | ≤ 200 uA | 179 uA | tt_3v3_27c | extracted core |
+| r_x (stretch) | ≤ 5 Ohm | 1.54 Ohm | ss_3v0_125c, Vy = 2.0 V | extracted core |
+| THD at 100 uA, 100 kHz (stretch) | ≤ 0.1 % | 0.30 % (missed) | tt_3v3_27c | extracted core |
 | model against extracted sweep | ≤ 1 uA | not built | | |
 
-The project adds rows of its own from the design reviews and from the first runs. The ac and loop benches take their operating point from a transient start, and two rows hold |Vx - Vy| there at 10 mV, because a second DC solution with every tail off exists at ±200 uA (1.24 mV at worst). The band from 10 kHz to 1 MHz, where the tail loops and the drive filter act, holds |Iz/Ix + 1| at 0.063 at worst (limit 0.1). A full-scale column step still drives X to the rail (2.5 V excursion against 50 mV) and Iz settles in 1.7 us against 1 us; both rows are open. The stretch figures miss in three places: IB at ±200 uA lies between 207 and 320 uA against a window of 260 to 320 uA, |Iz/Ix + 1| up to 10 MHz reaches 0.80 at ss_3v0_125c, and THD is 0.187 %. Its harmonics are mostly even (0.17 uA of second against 0.03 uA of third), which points at the tails' unequal response to the 200 kHz swing of IB. The tail loops' step response (tailstep bench) undershoots by at most 3.6 % after the spike that the Miller capacitors pass. The open items are listed in `signoff/pending`. doc/design.rst gives the operating point, the loop tables and the plots, doc/error_budget.rst the budget against these runs, doc/design_review.rst the review findings with their tests, and doc/failures.rst what went wrong on the way.
+"Extracted core" means the three drawn cells extracted and the rest schematic. The Y-to-X loop crosses between 9.3 and 29 MHz and is read at X's driver side, with the sense input and the Miller capacitor on the load side. Read at XS alone, as a diagnostic, it gives 38.7 to 54.0 deg. The tail loops cross between 1.2 and 2.7 MHz. The drawn output stage passes DRC and LVS with both amplifiers (signoff/coltrac_output.toml, SIGNOFF PASS), its own row holds |Iz + Ix| of the output stage driven at G to 0.02 uA, and the planted layout fault (a missing via on the PMOS tail's source strap) fails LVS. The project's own check of LU.b and the wide-line spacing finds nothing in the three cells.
+
+The project adds rows of its own from the design reviews and the runs. Power-up with ±200 uA already flowing settles within 3.69 us at every corner, with X at most 0.63 mV from Y at the end. The ac and loop benches take their operating point from a transient start and hold |Vx - Vy| there at 0.64 mV at worst. The band from 10 kHz to 1 MHz holds |Iz/Ix + 1| at 0.069 at worst (limit 0.1). A full-scale column step still drives X by up to 2.15 V (limit 50 mV) and Iz settles in 1.50 us (limit 1 us); both rows are open. Five stretch figures miss. The current gain peaks by up to 3.8 dB (limit 1 dB), which also sets |Iz/Ix + 1| up to 10 MHz at 0.95. IB at +200 uA reaches 322.7 uA at ff_3v6_m40c against a window of 260 to 320 uA. The idle IB moves by 2.2 % from 3.0 to 3.6 V (limit 1 %), and THD is 0.30 %. Met: residual and gain error over 30 mismatch samples (0.88 uA, 0.024 %) and the tail loops' step response (undershoot at most 5.2 %). The crossings of the specification's ranges and the long mismatch runs are recorded in doc/corners.rst. The open items are listed in `signoff/pending`. doc/design.rst gives the operating point, the loops, the layout and the plots, doc/error_budget.rst the budget against these runs, doc/design_review.rst the review findings with their tests, and doc/failures.rst what went wrong on the way.
 
 ## Use
 
