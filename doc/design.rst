@@ -11,8 +11,8 @@ Operating point
 
 We bias every block from IREF = 10 uA, which runs through the bias block's two stacked diodes (MC over MN0), so that the IREF pin sits two Vgs up and serves as the NMOS cascode gate.
 The FCS tails idle at IB = 65 to 67 uA over the four corners, the series current at IB/3.
-At ±200 uA the dynamic bias lifts IB to 272 to 311 uA over the four corners (convey bench), inside the 260 to 320 uA window that keeps the weak side of each FCS pair above 30 uA.
-The rail current at Ix = 0 is given in the README with its run.
+At ±200 uA the dynamic bias lifts IB to 264 to 323 uA over the four corners and the Y range (convey bench, ``make check``), against a 260 to 320 uA window that keeps the weak side of each FCS pair above 30 uA. Only ff_3v6_m40c at +200 uA and Vy = 1.2 V lies above it.
+The rail current at Ix = 0 is 179 uA at tt_3v3_27c, less IREF and the load (idle bench, ``make check``).
 
 .. image:: plots/convey_error.png
 
@@ -39,12 +39,12 @@ The tail loops are broken at the amplifier outputs, with the Miller capacitors a
 
 Above the outer path's zero, near 3 MHz, the Y-to-X loop rests on the Miller path through M10, whose input pole sits at gm10/CC.
 The phase lead between the two is set by the ratio of gm10 to the outer transconductance, which the cascode boost raises from 4.6 to about 14 at ss_3v0_m40c.
-CG then places the crossover between them: 9.3 MHz at ss_3v0_125c and Ix = 0, the slowest case, and up to 28 MHz at ±200 uA.
+CG then places the crossover between them: 9.3 MHz in the slowest case (ss_3v0_125c, Ix = 0) and up to 29 MHz at ±200 uA (``make check``).
 The README gives the least margin of each loop from ``make check``.
 
 .. image:: plots/current_gain.png
 
-The current gain still peaks by 1.2 to 3.3 dB (stretch row current_gain_peaking, at most 1 dB), at 3 to 6 MHz, below the crossover, where the loop phase dips to about -160 deg while |T| is still 2 to 3.
+The current gain still peaks by 1.7 to 3.8 dB (stretch row current_gain_peaking, at most 1 dB, ``make check``), at 3 to 6 MHz, below the crossover, where the loop phase dips to about -160 deg while |T| is still 2 to 3.
 
 The tailstep bench cross-checks the tail loops against their step response, with 0.2 uA stepped into D16 and out of D18.
 It reads the tail straps, so each step includes the mirror input.

@@ -86,7 +86,7 @@ Figures are from the schematic at the four locked corners unless a line says oth
      - Row phase_margin at every corner, Ix = -200, 0, +200 uA, Vy = 1.2 and 2.0 V (loop bench, common break, crossover printed beside it); the XS figure stays as a diagnostic (xs_pm_deg). Stretch row current_gain_peaking (at most 1 dB). Loop test: four probes, each on a loop with its own load and closed-form margin.
    * - 9. The plan's loop targets were written for the XS break: under a 9 MHz ceiling the Iz bandwidth would fall near 3 MHz.
      - The plan's targets could not all be met.
-     - The targets are read at the common break: the slowest case crosses at 9.3 MHz (ss_3v0_125c, Ix = 0) and the Iz bandwidth is at least 14 MHz. The spread of gm_o at full scale shrank with the mended bias law (IB at ±200 uA of 272 to 311 uA).
+     - The targets are read at the common break: the slowest case crosses at 9.3 MHz (ss_3v0_125c, Ix = 0) and the Iz bandwidth is at least 13.8 MHz. The spread of gm_o at full scale shrank with the mended bias law (IB at ±200 uA of 264 to 323 uA over the corners and the Y range).
      - Loop bench (ugb_mhz beside pm_deg); row bandwidth.
    * - 10. The tail loops are read with their local Miller loops closed.
      - None: checked.
