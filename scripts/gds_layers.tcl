@@ -36,18 +36,14 @@ proc gds::Boundary {layer datatype x1 y1 x2 y2} {
         [Record 0x11 0x00 ""]] ""]
 }
 
-# Adds each {layer datatype x1 y1 x2 y2} rectangle, in microns, to structure
-# cell of the GDS file at path, which is rewritten in place.
-proc gds::add_boxes {path cell boxes} {
-    set channel [open $path rb]
-    set data [read $channel]
-    close $channel
-
+# Splits GDS data into {position type payload} records up to ENDLIB.
+proc gds::Records {data path} {
     set position 0
     set size [string length $data]
-    set unit ""
-    set current ""
-    set insert -1
+    if {$size == 0} {
+        error "gds: $path is empty"
+    }
+    set records {}
     while {$position < $size} {
         if {$position + 4 > $size} {
             error "gds: $path is cut off at byte $position"
@@ -56,7 +52,27 @@ proc gds::add_boxes {path cell boxes} {
         if {$length < 4 || $position + $length > $size} {
             error "gds: $path has a bad record at byte $position"
         }
-        set payload [string range $data [expr {$position + 4}] [expr {$position + $length - 1}]]
+        lappend records [list $position $type [string range $data [expr {$position + 4}] [expr {$position + $length - 1}]]]
+        if {$type == 4} {
+            break
+        }
+        incr position $length
+    }
+    return $records
+}
+
+# Adds each {layer datatype x1 y1 x2 y2} rectangle, in microns, to structure
+# cell of the GDS file at path, which is rewritten in place.
+proc gds::add_boxes {path cell boxes} {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+
+    set unit ""
+    set current ""
+    set insert -1
+    foreach record [Records $data $path] {
+        lassign $record position type payload
         switch -- $type {
             3 {
                 set unit [Real8 [string range $payload 8 15]]
@@ -71,10 +87,6 @@ proc gds::add_boxes {path cell boxes} {
                 set current ""
             }
         }
-        if {$type == 4} {
-            break
-        }
-        incr position $length
     }
     if {$unit eq "" || $unit <= 0.0} {
         error "gds: $path has no UNITS record"
@@ -161,23 +173,11 @@ proc gds::boundaries {path} {
     set channel [open $path rb]
     set data [read $channel]
     close $channel
-    set size [string length $data]
-    if {$size == 0} {
-        error "gds: $path is empty"
-    }
-    set position 0
     set unit ""
     set shapes {}
     set inside 0
-    while {$position < $size} {
-        if {$position + 4 > $size} {
-            error "gds: $path is cut off at byte $position"
-        }
-        binary scan $data @${position}Sucucu length type datatype
-        if {$length < 4 || $position + $length > $size} {
-            error "gds: $path has a bad record at byte $position"
-        }
-        set payload [string range $data [expr {$position + 4}] [expr {$position + $length - 1}]]
+    foreach record [Records $data $path] {
+        lassign $record position type payload
         switch -- $type {
             3 { set unit [Real8 [string range $payload 8 15]] }
             8 { set inside 1; set layer ""; set kind 0; set points {} }
@@ -195,10 +195,6 @@ proc gds::boundaries {path} {
                 set inside 0
             }
         }
-        if {$type == 4} {
-            break
-        }
-        incr position $length
     }
     if {$unit eq ""} {
         error "gds: $path has no UNITS record"
