@@ -36,12 +36,14 @@ T {drive filter pole} 2760 -730 0 0 0.25 0.25 {}
 T {degenerated, gain from R ratio} 1900 -480 0 0 0.25 0.25 {}
 T {degenerated, gain from R ratio} 2180 -480 0 0 0.25 0.25 {}
 T {4 uA shifter tail} 2040 -230 0 0 0.25 0.25 {}
+T {simple mirror, a cascode only just fits} 2040 -210 0 0 0.25 0.25 {}
 T {DOWN SHIFTER} 1900 -190 0 0 0.4 0.4 {}
 T {rhigh falls when hot} 1700 -340 0 0 0.25 0.25 {}
 T {and lifts the gain} 1700 -320 0 0 0.25 0.25 {}
 T {rhigh falls when hot} 1700 140 0 0 0.25 0.25 {}
 T {and lifts the gain} 1700 160 0 0 0.25 0.25 {}
 T {4 uA shifter tail} 2040 20 0 0 0.25 0.25 {}
+T {simple mirror, 0.28 V at ss_3v0_m40c} 2040 40 0 0 0.25 0.25 {}
 T {degenerated, gain from R ratio} 1900 270 0 0 0.25 0.25 {}
 T {degenerated, gain from R ratio} 2180 270 0 0 0.25 0.25 {}
 T {rppd, flat tempco idle shift} 2200 520 0 0 0.25 0.25 {}
@@ -53,6 +55,7 @@ T {copy of MSA1} 3300 -480 0 0 0.25 0.25 {}
 T {copy of MSA2} 3580 -480 0 0 0.25 0.25 {}
 T {copy of MSAT} 3440 -230 0 0 0.25 0.25 {}
 T {copy of MSBT} 3440 20 0 0 0.25 0.25 {}
+T {simple mirror, as MSBT} 3440 40 0 0 0.25 0.25 {}
 T {copy of MSB1} 3300 270 0 0 0.25 0.25 {}
 T {copy of MSB2} 3580 270 0 0 0.25 0.25 {}
 T {copy of RSB} 3600 520 0 0 0.25 0.25 {}
@@ -65,9 +68,11 @@ T {IQ LEGS} 4140 -190 0 0 0.4 0.4 {}
 T {code 0 to 3 gives 1 to 4 units} 4140 -150 0 0 0.25 0.25 {}
 T {IQ mirror input} 4980 20 0 0 0.25 0.25 {}
 T {mirror IQ into VCN} 5260 20 0 0 0.25 0.25 {}
+T {simple mirror, 0.27 V at ss_3v0_m40c} 5260 40 0 0 0.25 0.25 {}
 T {CTL0 switch, minimum L} 4420 270 0 0 0.25 0.25 {}
 T {CTL1 switch, minimum L} 4700 270 0 0 0.25 0.25 {}
 T {one IQ unit, always on} 4140 520 0 0 0.25 0.25 {}
+T {VCP legs simple, a cascode only just fits} 4140 540 0 0 0.25 0.25 {}
 T {one IQ unit} 4420 520 0 0 0.25 0.25 {}
 T {two IQ units} 4700 520 0 0 0.25 0.25 {}
 T {CTL0 switch, minimum L} 5260 270 0 0 0.25 0.25 {}
