@@ -16,15 +16,17 @@ Vxm XI X 0
 
 .control
 * Iz is a small difference of large tail currents, and the first point of a sweep
-* is a fresh operating point, which read up to 1.3 uA of solver error. So the
-* positive sweep starts one step below zero, the negative one at zero, and the
-* post step drops the first point of each.
+* is a fresh operating point, which read up to 1.3 uA of solver error. Both half
+* sweeps start at -2 uA, so the negative one repeats an operating point that the
+* positive one has already solved (a fresh one at zero failed to converge in one
+* of 200 mismatch samples), and the post step drops the first point of each.
+* Ix = -2 uA itself is not read.
 option reltol=1e-6
 save i(vxm) i(vzm) v(x) v(y) i(vdd) i(vtail15) i(vtail17)
 dc Ix -2u 200u 2u
 let ib = 0.75 * i(vtail15)
 settype notype ib
-dc Ix 0 -200u -2u
+dc Ix -2u -200u -2u
 let ib = 0.75 * i(vtail15)
 settype notype ib
 

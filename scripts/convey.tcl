@@ -8,8 +8,8 @@ if {[llength $plots] != 2} {
 }
 
 # JOIN THE HALF SWEEPS
-# Each sweep's first point is a fresh operating point, which the bench places one
-# step before the range it reads, so it is dropped.
+# Each sweep's first point is a fresh operating point at Ix = -2 uA, which the
+# bench places outside the points it reads, so it is dropped.
 set ix {}
 set iz {}
 set vxy {}

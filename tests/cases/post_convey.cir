@@ -4,10 +4,9 @@ Vxm xi x 0
 Rx x y 2
 Vy y 0 1.6
 Vzm zz 0 0
-* Each sweep's first point reads 5 uA off, as a fresh operating point can: at
-* -2 uA in the first sweep and at zero in the second. The post step must drop it.
-.param bad=1
-Bz 0 zz i = -0.99*i(Vxm) + 0.5u + 5u*((bad == 1)*(abs(i(Vxm) + 2u) < 1n) + (bad == 2)*(abs(i(Vxm)) < 1n))
+* Each sweep's first point reads 5 uA off, as a fresh operating point can: both
+* sweeps start at -2 uA, as the bench's do. The post step must drop it.
+Bz 0 zz i = -0.99*i(Vxm) + 0.5u + 5u*(abs(i(Vxm) + 2u) < 1n)
 Vdd vdd 0 3.3
 Rdd vdd 0 33k
 .options reltol=1e-12 abstol=1e-20
@@ -17,9 +16,7 @@ set num_threads=1
 save i(vxm) i(vzm) v(x) v(y) i(vdd)
 dc Iix -2u 200u 2u
 let ib = 65u + 1.2 * abs(i(vxm))
-alterparam bad=2
-reset
-dc Iix 0 -200u -2u
+dc Iix -2u -200u -2u
 let ib = 65u + 1.2 * abs(i(vxm))
 write convey.raw dc1.all dc2.all
 .endc
