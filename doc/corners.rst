@@ -36,4 +36,26 @@ What the crossings found:
 200 mismatch samples
 --------------------
 
-``make mismatch200`` runs the offset and convey benches at tt_3v3_27c with 200 samples.
+``make mismatch200`` runs the offset and convey benches at tt_3v3_27c with 200 samples (seeds 1 to 200).
+The figures below are from its run of 25 December 2026 (build/signoff/mismatch200, not committed), with the three drawn cells extracted and the input stage and bias block as schematics, the same netlists as ``make check``.
+All 200 samples converged in both benches, after the convey bench's change recorded in doc/failures.rst (Solver error in the Iz operating point); the run before it lost sample 192 of the convey bench to one operating point that did not converge, and its offset figures were the same to the last digit printed.
+
+=======================================  ========  ==========================  =================
+Figure (200 samples, tt_3v3_27c)         Limit     Run                         30 samples in CI
+=======================================  ========  ==========================  =================
+Iz at Ix = 0, sigma                      0.6 uA    0.372 uA                    0.37 uA
+Iz at Ix = 0, range                                -1.244 to +1.146 uA
+Vx - Vy at Ix = 0, sigma (worst Vy)      3 mV      2.46 mV (Vy = 1.2 V)        2.43 mV
+Vx - Vy at Ix = 0, range                           -6.20 to +8.02 mV
+Residual, worst sample (stretch row)     1 uA      0.981 uA (sample 189)       0.88 uA
+Residual, median and 95th percentile               0.18 uA and 0.56 uA
+Gain error, worst sample (stretch row)   1 %       0.042 % (sample 89)         0.024 %
+\|Iz + Ix\|, worst sample                         3.16 uA
+Idle IB, range                                     54.5 to 78.0 uA (sigma 4.4)
+=======================================  ========  ==========================  =================
+
+What the 200 samples show:
+
+- Both sigma rows hold over 200 samples as over 30: 0.372 uA against 0.6 uA and 2.46 mV against 3 mV. The Vx figure keeps 18 % of its limit, the Iz figure 38 %.
+- The residual stretch row holds in every sample, but only just: four samples of 200 read above 0.8 uA (0.81, 0.89, 0.92 and 0.98 uA), and the worst of 200 sits 2 % under the limit. The tail mismatch line of doc/error_budget.rst is the one with the least room.
+- The largest \|Iz + Ix\| with mismatch reaches 3.16 uA, in sample 189, which also has the worst residual and the most negative Iz offset (-1.235 uA at Ix = 0). Its Iz + Ix grows evenly with \|Ix\|, to -3.13 uA at +196 uA and -3.08 uA at -200 uA: the tail mismatch that sets the offset scales as IB grows from 65 to 297 uA, by 2.5 times here, between the growth of the tails' gm (about 2.1 times) and of their current (4.5 times), as the gm-growth form of doc/error_budget.rst expects. The specification's function rows read \|Iz + Ix\| without mismatch (at most 0.137 uA over the corners), so no row is missed, but a column with this sample's mismatch would see 3 uA at full scale.

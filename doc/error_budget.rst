@@ -81,9 +81,15 @@ Residual, worst of 30 samples               1 uA (row)     0.88 uA (stretch figu
 Gain error, worst of 30 samples             1 % (row)      0.024 %
 Residual without mismatch, all corners      0.2 uA         0.10 uA (ss_3v0_125c, Vy = 1.2 V)
 Gain error without mismatch, all corners    0.1 %          0.019 % (ss_3v0_125c, Vy = 1.2 V)
+Iz sigma, 200 samples                       0.50 uA        0.372 uA (make mismatch200)
+Vx - Vy sigma, 200 samples                  2.5 mV         2.46 mV (make mismatch200)
+Residual, worst of 200 samples              1 uA (row)     0.981 uA (make mismatch200)
+Residual, median of 200 samples             0.4 uA sigma   0.18 uA (make mismatch200)
+Gain error, worst of 200 samples            1 % (row)      0.042 % (make mismatch200)
 ==========================================  =============  ===============================
 
 The Iz sigma sits inside its line, and the Vx sigma uses all of its 2.5 mV, now that the cascode boost's two copies add their share.
 The worst residual over 30 samples, 0.88 uA, is above the 0.4 uA sigma target's usual reach and shows that the tail mismatch line is the one with the least room.
 The lines for channel-length modulation and the loops hold with room to spare: without mismatch the residual and gain error stay at a tenth of their lines or less.
-The 200-sample figures are in doc/corners.rst.
+The 200-sample lines come from ``make mismatch200`` at tt_3v3_27c with the same netlists (doc/corners.rst names the run).
+They confirm both sigma lines, and they put the worst residual at 0.98 uA: the tail mismatch line holds, at the limit, in every one of 200 samples, with a median of 0.18 uA and a 95th percentile of 0.56 uA.
