@@ -36,7 +36,7 @@ All figures below come from one whole run of `.ci/run` (`make check`) on a clean
 | THD at 100 uA, 100 kHz (stretch) | ≤ 0.1 % | 0.30 % (missed) | tt_3v3_27c | extracted core |
 | model against extracted sweep | ≤ 1 uA | not built | | |
 
-"Extracted core" means the three drawn cells extracted and the rest schematic. The Y-to-X loop crosses between 9.3 and 29 MHz and is read at X's driver side, with the sense input and the Miller capacitor on the load side. Read at XS alone, as a diagnostic, it gives 38.7 to 54.0 deg. The tail loops cross between 1.2 and 2.7 MHz. The drawn output stage passes DRC and LVS with both amplifiers (signoff/coltrac_output.toml, SIGNOFF PASS), its own row holds |Iz + Ix| of the output stage driven at G to 0.02 uA, and the planted layout fault (a missing via on the PMOS tail's source strap) fails LVS. The project's own check of LU.b and the wide-line spacing finds nothing in the three cells.
+"Extracted core" means the three drawn cells extracted and the rest schematic. The Y-to-X loop crosses between 9.3 and 29 MHz and is read at X's driver side, with the sense input and the Miller capacitor on the load side. Read at XS alone, as a diagnostic, it gives 38.7 to 54.0 deg. The tail loops cross between 1.2 and 2.7 MHz. The drawn output stage passes DRC and LVS with both amplifiers (signoff/coltrac_output.toml, SIGNOFF PASS), its own row holds |Iz + Ix| of the extracted output stage driven at G to 0.11 uA at worst (ss_3v0_125c, limit 1 uA), and the planted layout fault (a missing via on the PMOS tail's source strap) fails LVS. The project's own check of LU.b and the wide-line spacing finds nothing in the three cells.
 
 The project adds rows of its own from the design reviews and the runs. Power-up with ±200 uA already flowing settles within 3.69 us at every corner, with X at most 0.63 mV from Y at the end. The ac and loop benches take their operating point from a transient start and hold |Vx - Vy| there at 0.64 mV at worst. The band from 10 kHz to 1 MHz holds |Iz/Ix + 1| at 0.069 at worst (limit 0.1). A full-scale column step still drives X by up to 2.15 V (limit 50 mV) and Iz settles in 1.50 us (limit 1 us); both rows are open. Five stretch figures miss. The current gain peaks by up to 3.8 dB (limit 1 dB), which also sets |Iz/Ix + 1| up to 10 MHz at 0.95. IB at +200 uA reaches 322.7 uA at ff_3v6_m40c against a window of 260 to 320 uA. The idle IB moves by 2.2 % from 3.0 to 3.6 V (limit 1 %), and THD is 0.30 %. Met: residual and gain error over 30 mismatch samples (0.88 uA, 0.024 %) and the tail loops' step response (undershoot at most 5.2 %). Over 200 mismatch samples at tt_3v3_27c (`make mismatch200`, outside CI, same netlists) the Iz and Vx sigmas read 0.372 uA and 2.46 mV, and the worst residual 0.98 uA, 2 % under its stretch line. The crossings of the specification's ranges and the 200-sample runs are recorded in doc/corners.rst. The open items are listed in `signoff/pending`. doc/design.rst gives the operating point, the loops, the layout and the plots, doc/error_budget.rst the budget against these runs, doc/design_review.rst the review findings with their tests, and doc/failures.rst what went wrong on the way.
 
