@@ -30,7 +30,7 @@ ss_3v3_27c, bcs R and C  1.032     0.0021    1.021     70.0    69.7    51.0    2
 What the crossings found:
 
 - The first crossing run, before the G clamps, found the dead state with every tail off after a supply ramp with +200 uA flowing (X 2.4 V above Y at fs_3v6_125c and sf_3v6_125c, and in the loop bench's start at ff_3v0_125c and fs_3v6_125c). The G clamps mend it (doc/failures.rst), and the locked corners keep the case as the rows startup_full_scale and startup_operating_point.
-- The residual of 1.02 uA at ss_3v3_27c with bcs passives, Vy = 2.0 V, was solver error in the first point of one half sweep, not the circuit. With the convey bench as it now stands (doc/failures.rst), the same case reads 0.011 uA (one rerun of that deck). The crossing table keeps the figure of the run.
+- The residual of 1.02 uA at ss_3v3_27c with bcs passives, Vy = 2.0 V, was solver error in the first point of one half sweep, not the circuit. With the convey bench of that time (doc/failures.rst; its negative half sweep still started at zero), the same case read 0.011 uA (one rerun of that deck); it has not been rerun with the present bench. The crossing table keeps the figure of the run.
 - The upper tail loop is the thinnest margin, 49.0 deg at ff_3v0_125c and Ix = 0, against 45 deg.
 
 200 mismatch samples

@@ -175,6 +175,6 @@ Solver error in the Iz operating point
 - Fix: the offset bench solves its operating point at reltol 1e-7 (Iz sigma 0.37 uA over 30 samples, extracted), and the convey bench runs its sweeps at 1e-6.
 - Second symptom: the crossing run still read 1.02 uA of residual at ss_3v3_27c with bcs passives and Vy = 2.0 V, all of it in the first point of one half sweep, which ngspice solves as a fresh operating point. A tighter operating point just before the sweep, a reset between the sweeps and a start one step off zero did not move that first point. An operating point of its own at reltol 1e-8 then failed to converge in a whole run (tt_3v3_27c, Vy = 1.2 V, and four offset samples), and ngspice's transient fallback stopped with a timestep too small.
 - Fix: every Iz figure comes from a point that follows another in a sweep at reltol 1e-6. The convey bench starts its positive half sweep one step below zero, and its post step drops the first point of each half sweep. The offset bench reads the second point of a sweep from -2 uA to zero. That crossing case then read 0.011 uA (one rerun of its deck with the convey bench of that time), and at tt_3v3_27c the Iz sigma reads 0.37 uA and the Vx sigma 2.43 mV over 30 samples with every run converged. The post step's test plants a 5 uA error at each sweep's first point.
-- Third symptom: in the first 200-sample run at tt_3v3_27c (``make mismatch200``), sample 192 of the convey bench stopped: the negative half sweep's fresh operating point at Ix = 0 failed in ngspice's direct solve, both gmin steppings, source stepping and the transient fallback, although the positive sweep's at -2 uA had converged in the same deck. Raising the iteration limit to 300 did not help, and more gmin and source steps made both sweeps fail. The sample's circuit works: started at -2 uA or -1 uA, the same half sweep ran through to -200 uA with X within 0.1 mV of its idle value.
+- Third symptom: in the first 200-sample run at tt_3v3_27c (``make mismatch200``), sample 192 of the convey bench stopped: the negative half sweep's fresh operating point at Ix = 0 failed in ngspice's direct solve, both gmin steppings, source stepping and the transient fallback, although the positive sweep's at -2 uA had converged in the same deck. Raising the iteration limit to 300 did not help, and a limit of 500 with 50 gmin and 50 source steps made both sweeps fail. The sample's circuit works: started at +2, -1 or -2 uA instead, the same half sweep ran through to -200 uA, and where X was printed at -200 uA (the starts at +2 and -2 uA) it lay within 0.1 mV of its value at the start.
 - Cause: solver luck at one fresh operating point, not the circuit. ngspice solves the first point of every sweep from its own initial guess, so the same source value gives the same operating point in the same deck.
 - Fix: both half sweeps start at -2 uA. The negative one then repeats the operating point that the positive one has already solved (the rerun of sample 192 read the same first-point Iz to ten digits in both), and the post step still drops both first points, so Ix = -2 uA is not read.

@@ -32,7 +32,7 @@ All figures below come from one whole run of `.ci/run` (`make check`) on a clean
 | upper tail loop phase margin | ≥ 45 deg | 50.8 deg | ff_3v6_m40c, 0 uA, Vy = 2.0 V | extracted core |
 | start-up after a 10 us ramp | ≤ 5 us | 3.54 us | ss_3v0_m40c | extracted core |
 | rail current at Ix = 0 | ≤ 200 uA | 179 uA | tt_3v3_27c | extracted core |
-| r_x (stretch) | ≤ 5 Ohm | 1.54 Ohm | ss_3v0_125c, Vy = 2.0 V | extracted core |
+| r_x (stretch) | ≤ 5 Ohm | 1.54 Ohm | ss_3v0_125c, Vy = 1.6 V | extracted core |
 | THD at 100 uA, 100 kHz (stretch) | ≤ 0.1 % | 0.30 % (missed) | tt_3v3_27c | extracted core |
 | model against extracted sweep | ≤ 1 uA | not built | | |
 
