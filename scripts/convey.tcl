@@ -15,8 +15,8 @@ set iz {}
 set vxy {}
 set idd {}
 set ib {}
+set first 1
 foreach plot $plots {
-    set first 1
     if {[raw::vector $plot i(vxm)] eq "" || [llength [raw::vector $plot i(vxm)]] <= $first} {
         error "convey.raw: a plot has no points after its first"
     }
