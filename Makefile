@@ -3,7 +3,7 @@ CORNER ?= tt_3v3_27c
 AT ?=
 export PDK := ihp-sg13g2
 
-.PHONY: all typical sim tests check plots clean
+.PHONY: all typical sim tests model-tests check plots datasheet clean
 
 all: netlist layout
 
@@ -19,8 +19,12 @@ typical: netlist
 sim: netlist
 	signoff sim signoff/coltrac.toml $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
 
-tests:
+tests: model-tests
 	tclsh tests/run.tcl
+
+# the model's own testbench in Icarus Verilog and Verilator
+model-tests:
+	tclsh scripts/model_check.tcl build/model_check
 
 # every configuration in signoff/, whole
 check: netlist layout
@@ -29,8 +33,13 @@ check: netlist layout
 	done; exit $$status
 
 # figures for doc/plots from the last make check; needs gnuplot
+SPEC ?= build/signoff/coltrac/spec
 plots:
-	tclsh scripts/plots.tcl
+	tclsh scripts/plots.tcl $(SPEC)
+
+# the datasheet's tables and curves from the last make check
+datasheet: plots
+	tclsh scripts/datasheet.tcl $(SPEC)
 
 clean: clean-netlist clean-devices clean-layout
 	rm -rf build/signoff spec
@@ -44,4 +53,14 @@ crossings: netlist layout
 mismatch200: netlist layout
 	signoff sim signoff/coltrac.toml offset convey --corner tt_3v3_27c --samples 200 --out build/signoff/mismatch200 $(if $(JOBS),-j $(JOBS))
 
-.PHONY: crossings mismatch200
+# THD and full linearity from the model fitted at typical, beside the transistors
+model-records: netlist layout
+	signoff sim signoff/coltrac.toml model thd --corner tt_3v3_27c --out build/signoff/records
+	tclsh scripts/model_records.tcl build/signoff/records/spec
+
+# the model's +-200 uA sweep timed against the transistors' at typical
+model-timing: netlist layout
+	signoff sim signoff/coltrac.toml model --corner tt_3v3_27c --out build/signoff/timing
+	tclsh scripts/model_timing.tcl build/signoff/timing
+
+.PHONY: crossings mismatch200 model-records model-timing

@@ -13,19 +13,19 @@ The passives corners pair the resistors and capacitors of one extreme with trans
 
 The table gives the worst figure of each row at each crossing, from the run after the G clamps went in.
 
-=======================  ========  ========  ========  ======  ======  ======  ========  ========  ========
-Crossing                 |Iz+Ix|   Gain err  Residual  Y-X PM  Low PM  Up PM   Start-up  End Vx-Vy Rail
-                         (uA)      (%)       (uA)      (deg)   (deg)   (deg)   (us)      (mV)      (uA)
-=======================  ========  ========  ========  ======  ======  ======  ========  ========  ========
-ss_3v6_125c              0.020     0.0016    0.010     67.0    72.1    54.3    3.64      0.43      180.4
-ff_3v0_125c              0.034     0.0039    0.018     68.5    69.1    49.0    1.95      0.63      181.3
-sf_3v0_m40c              0.025     0.0023    0.013     69.9    69.8    53.7    3.14      0.54      175.6
-sf_3v6_125c              0.019     0.0014    0.010     67.9    70.6    52.3    2.87      0.48      181.7
-fs_3v0_m40c              0.018     0.0031    0.013     69.9    70.3    52.9    3.16      0.59      176.2
-fs_3v6_125c              0.017     0.0012    0.008     68.7    71.2    51.4    2.88      0.40      182.3
-ff_3v3_27c, wcs R and C  0.016     0.0010    0.009     67.7    71.7    53.4    3.96      0.50      178.6
-ss_3v3_27c, bcs R and C  1.032     0.0021    1.021     70.0    69.7    51.0    2.34      0.50      179.7
-=======================  ========  ========  ========  ======  ======  ======  ========  ========  ========
+=======================  ========  ========  ========  ======  ======  ======  ========  ==========  ========
+Crossing                 Iz+Ix     Gain err  Residual  Y-X PM  Low PM  Up PM   Start-up  End Vx-Vy   Rail
+                         (uA)      (%)       (uA)      (deg)   (deg)   (deg)   (us)      (mV)        (uA)
+=======================  ========  ========  ========  ======  ======  ======  ========  ==========  ========
+ss_3v6_125c              0.020     0.0016    0.010     67.0    72.1    54.3    3.64      0.43        180.4
+ff_3v0_125c              0.034     0.0039    0.018     68.5    69.1    49.0    1.95      0.63        181.3
+sf_3v0_m40c              0.025     0.0023    0.013     69.9    69.8    53.7    3.14      0.54        175.6
+sf_3v6_125c              0.019     0.0014    0.010     67.9    70.6    52.3    2.87      0.48        181.7
+fs_3v0_m40c              0.018     0.0031    0.013     69.9    70.3    52.9    3.16      0.59        176.2
+fs_3v6_125c              0.017     0.0012    0.008     68.7    71.2    51.4    2.88      0.40        182.3
+ff_3v3_27c, wcs R and C  0.016     0.0010    0.009     67.7    71.7    53.4    3.96      0.50        178.6
+ss_3v3_27c, bcs R and C  1.032     0.0021    1.021     70.0    69.7    51.0    2.34      0.50        179.7
+=======================  ========  ========  ========  ======  ======  ======  ========  ==========  ========
 
 What the crossings found:
 
@@ -40,19 +40,19 @@ What the crossings found:
 The figures below are from its run of 25 December 2026 (build/signoff/mismatch200, not committed), with the three drawn cells extracted and the input stage and bias block as schematics, the same netlists as ``make check``.
 All 200 samples converged in both benches, after the convey bench's change recorded in doc/failures.rst (Solver error in the Iz operating point); the run before it lost sample 192 of the convey bench to one operating point that did not converge, and its offset figures were the same to the last digit printed.
 
-=======================================  ========  ==========================  =================
-Figure (200 samples, tt_3v3_27c)         Limit     Run                         30 samples in CI
-=======================================  ========  ==========================  =================
-Iz at Ix = 0, sigma                      0.6 uA    0.372 uA                    0.37 uA
+=======================================  ========  ============================  =================
+Figure (200 samples, tt_3v3_27c)         Limit     Run                           30 samples in CI
+=======================================  ========  ============================  =================
+Iz at Ix = 0, sigma                      0.6 uA    0.372 uA                      0.37 uA
 Iz at Ix = 0, range                                -1.244 to +1.146 uA
-Vx - Vy at Ix = 0, sigma (worst Vy)      3 mV      2.46 mV (Vy = 1.2 V)        2.43 mV
+Vx - Vy at Ix = 0, sigma (worst Vy)      3 mV      2.46 mV (Vy = 1.2 V)          2.43 mV
 Vx - Vy at Ix = 0, range                           -6.20 to +8.02 mV
-Residual, worst sample (stretch row)     1 uA      0.981 uA (sample 189)       0.88 uA
+Residual, worst sample (stretch row)     1 uA      0.981 uA (sample 189)         0.88 uA
 Residual, median and 95th percentile               0.18 uA and 0.56 uA
-Gain error, worst sample (stretch row)   1 %       0.042 % (sample 89)         0.024 %
-\|Iz + Ix\|, worst sample                         3.16 uA
+Gain error, worst sample (stretch row)   1 %       0.042 % (sample 89)           0.024 %
+\|Iz + Ix\|, worst sample                          3.16 uA
 Idle IB, range                                     54.5 to 78.0 uA (sigma 4.4)
-=======================================  ========  ==========================  =================
+=======================================  ========  ============================  =================
 
 What the 200 samples show:
 

@@ -4,7 +4,7 @@ Design notes
 These notes give the operating point, the reasons behind the sizes that the schematics label, the loops and the layout.
 Figures from ``make check`` use the three drawn cells (coltrac_output, coltrac_comp_lower, coltrac_comp_upper) extracted, capacitance only, and the input stage and bias block as schematics with estimated wire loads.
 Figures from a single bench name it (``make sim BENCH=... CORNER=...``), and figures from a working deck that was not kept say so.
-None comes from a model.
+Figures of the real-number model are in doc/model.rst, and none appears here.
 
 Operating point
 ---------------
@@ -44,7 +44,7 @@ The README gives the least margin of each loop from ``make check``.
 
 .. image:: plots/current_gain.png
 
-The current gain still peaks by 1.7 to 3.8 dB (stretch row current_gain_peaking, at most 1 dB, ``make check``), at 3 to 6 MHz, below the crossover, where the loop phase dips to about -160 deg while |T| is still 2 to 3.
+The current gain still peaks by 1.7 to 3.8 dB (stretch row current_gain_peaking, at most 1 dB, ``make check``), at 3 to 6 MHz, below the crossover, where the loop phase dips to about -160 deg while \|T\| is still 2 to 3.
 
 The tailstep bench cross-checks the tail loops against their step response, with 0.2 uA stepped into D16 and out of D18.
 It reads the tail straps, so each step includes the mirror input.
@@ -53,7 +53,7 @@ Operating point at full column current
 --------------------------------------
 
 ngspice's direct solve at Ix = ±200 uA lands on a second solution with both tails off, G at a rail and X beyond the other rail.
-The DC sweeps of the convey bench start at Ix = 0 and follow the right branch, and the ac, loop and supply benches take their operating point from a transient start and print |Vx - Vy| there.
+The DC sweeps of the convey bench start at Ix = 0 and follow the right branch, and the ac, loop and supply benches take their operating point from a transient start and print \|Vx - Vy\| there.
 The crossing run showed that a supply ramp with +200 uA already flowing could reach that state when hot (doc/failures.rst); the G clamps remove it.
 The rows startup_full_scale and startup_operating_point hold the power-up with ±200 uA flowing at every corner.
 

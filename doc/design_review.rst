@@ -62,8 +62,8 @@ Second review
      - Project rows step_x_excursion (at most 50 mV) and step_settling (at most 1 us), step bench at every corner, listed as open in signoff/pending.
    * - The compensation amplifiers turn the signal movement of L and U into Iz error (ss_3v0_125c, small ix at 3 to 5 MHz).
      - Breaks the tracking of Iz, which the bandwidth row alone does not see.
-     - L and U reach the amplifiers through an RC low-pass (rhigh 300 squares, cmim 50 um square) with its pole near 100 kHz, more than ten times below the 1.4 to 2.7 MHz crossovers (now 200 squares, near 150 kHz: finding 12 below). With the filters shorted at ss_3v0_125c, |Iz/Ix + 1| from 10 kHz to 1 MHz rises from 0.036 to 0.17 at -200 uA and from 0.011 to 0.094 at Ix = 0 (one ac run at Vy = 1.2 and 2.0 V; at +200 uA that run's operating point was the dead state, which the row ac_operating_point reports, so it gives no figure).
-     - Project row tail_filter_error (|Iz/Ix + 1| from 10 kHz to 1 MHz at most 0.1 at Ix = -200, 0 and +200 uA, every corner, ac bench, worst 0.063). Up to 10 MHz the figure is the stretch row tracking_error, which the roll-off of the current gain itself dominates.
+     - L and U reach the amplifiers through an RC low-pass (rhigh 300 squares, cmim 50 um square) with its pole near 100 kHz, more than ten times below the 1.4 to 2.7 MHz crossovers (now 200 squares, near 150 kHz: finding 12 below). With the filters shorted at ss_3v0_125c, \|Iz/Ix + 1\| from 10 kHz to 1 MHz rises from 0.036 to 0.17 at -200 uA and from 0.011 to 0.094 at Ix = 0 (one ac run at Vy = 1.2 and 2.0 V; at +200 uA that run's operating point was the dead state, which the row ac_operating_point reports, so it gives no figure).
+     - Project row tail_filter_error (\|Iz/Ix + 1\| from 10 kHz to 1 MHz at most 0.1 at Ix = -200, 0 and +200 uA, every corner, ac bench, worst 0.063). Up to 10 MHz the figure is the stretch row tracking_error, which the roll-off of the current gain itself dominates.
 
 Review of the first schematic
 -----------------------------
@@ -99,7 +99,7 @@ Figures are from the schematic at the four locked corners unless a line says oth
    * - 12. Start-up with the column current flowing was not a row.
      - A part that powers up with its column active could stay dead.
      - At -200 uA the tails settled 5.8 us after the ramp at ss_3v0_m40c, held back by the 100 kHz filters on L and U. Those filters now sit near 150 kHz.
-     - Project rows startup_full_scale (Ix = ±200 uA, at most 5 us) and startup_operating_point (|Vx - Vy| at the end, at most 10 mV, Ix = -200, 0, +200 uA) at every corner.
+     - Project rows startup_full_scale (Ix = ±200 uA, at most 5 us) and startup_operating_point (\|Vx - Vy\| at the end, at most 10 mV, Ix = -200, 0, +200 uA) at every corner.
    * - 13. A full-scale column step leaves X off Y for about a microsecond.
      - The read-out is wrong at short integration windows; no specification row sees it.
      - No change here: a boost leaf between D18 and D16 is planned after the specification stands, so the drawn output stage keeps G, VR, D16 and D18 on its pins.

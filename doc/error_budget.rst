@@ -33,7 +33,7 @@ The kit's mismatch library gives A_Vt = 7 mV um and A_beta = 0.5 % um for sg13_h
 The NMOS unit (48u/4u, gm/ID about 9 at IB/3) gives sigma_delta = 0.52 %, the PMOS unit (128u/4u) 0.21 %, so the Iz sigma at IB = 66 uA is 0.37 uA.
 
 The mismatch does not stay put as Ix moves.
-Both tails grow with |Ix|, so the error is even in Ix and shows as residual rather than gain error.
+Both tails grow with \|Ix\|, so the error is even in Ix and shows as residual rather than gain error.
 Written from the growth of the tail's transconductance and current, the residual sigma is
 
 .. math::

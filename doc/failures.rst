@@ -37,7 +37,7 @@ Dead state at full column current
 
 - Symptom: the ac and loop benches failed at ±200 uA with loop gains of -180 dB. The operating point had X at -0.6 V or 3.9 V, G at a rail and both tails off.
 - Cause: a second DC solution, where the FCS devices conduct backwards and the amplifiers hold the mirror gates off. Node sets, source stepping and a small keep-alive current into D16 and D18 did not move ngspice off it.
-- Fix: the benches take their operating point from ngspice's transient start, and print |Vx - Vy| there (rows ac_operating_point and loop_operating_point, at most 10 mV). The circuit itself is unchanged. Whether a real column can hold it in this state is still open.
+- Fix: the benches take their operating point from ngspice's transient start, and print \|Vx - Vy\| there (rows ac_operating_point and loop_operating_point, at most 10 mV). The circuit itself is unchanged. Whether a real column can hold it in this state is still open.
 
 CMOS pairs starved at ss_3v0_m40c
 ---------------------------------
@@ -79,7 +79,7 @@ Drive filter against the plan
 -----------------------------
 
 - Symptom: the drive filters (RFA/CFA, RFB/CFB) put their pole at 830 kHz, while the plan asks for at most a fifth of the slower tail loop's crossover, about 290 kHz at ss_3v0_125c.
-- Trial: rhigh 250 squares with cmim 36 um square (232 kHz). At -200 uA and ss_3v0_125c, |Iz/Ix + 1| from 10 kHz to 1 MHz fell from 0.036 to 0.016 and up to 10 MHz from 0.67 to 0.62. The step settling grew to 2.2 us at tt_3v3_27c and 3.7 us at ss_3v0_125c, THD rose to 0.20 %, and at +200 uA the operating points of the loop bench at ff_3v6_m40c and of the ac bench at ss_3v0_125c were the dead state (|Vx - Vy| of 1.5 to 3.0 V). The figures of those runs at +200 uA are therefore not valid.
+- Trial: rhigh 250 squares with cmim 36 um square (232 kHz). At -200 uA and ss_3v0_125c, \|Iz/Ix + 1\| from 10 kHz to 1 MHz fell from 0.036 to 0.016 and up to 10 MHz from 0.67 to 0.62. The step settling grew to 2.2 us at tt_3v3_27c and 3.7 us at ss_3v0_125c, THD rose to 0.20 %, and at +200 uA the operating points of the loop bench at ff_3v6_m40c and of the ac bench at ss_3v0_125c were the dead state (\|Vx - Vy\| of 1.5 to 3.0 V). The figures of those runs at +200 uA are therefore not valid.
 - Decision: we keep the 830 kHz filter, which meets every locked row, and list the difference from the plan in the design review.
 
 Column step drives X to the rail
@@ -103,7 +103,7 @@ Column step drives X to the rail
 Y-to-X margin read at the common break
 --------------------------------------
 
-- Symptom: with X broken on its driver side and both XS and the Miller capacitor on the load side, the loop read 30 to 37 deg (crossover 43 to 66 MHz), while the XS break had read 62.9 deg. |Iz/Ix| peaked by up to 5 dB.
+- Symptom: with X broken on its driver side and both XS and the Miller capacitor on the load side, the loop read 30 to 37 deg (crossover 43 to 66 MHz), while the XS break had read 62.9 deg. \|Iz/Ix\| peaked by up to 5 dB.
 - Cause: above the zero of the outer path (about 3 MHz) the loop rests on the Miller path through the cascode M10, whose input pole gm10/Cc sat at 17 MHz, below the crossover. The ratio of gm10 to the outer transconductance was 4.6 at ss_3v0_m40c (250 uS against 54 uS), which caps the phase lead between the zero and the pole. The input pair cannot go to a lower gm/ID, because its tail keeps only 0.19 V at Vy = 1.2 V.
 - Attempts, each a loop and current-gain run of a working deck (the loop bench's Y-to-X break with the ac bench's Iz/Ix, on copies of the schematic netlists edited by hand, not kept) at the named corners:
 
@@ -135,7 +135,7 @@ Start-up with the full column current
 - Symptom: with -200 uA flowing during the supply ramp, the tails settled 5.77 us after the ramp at ss_3v0_m40c.
 - Cause: the tails overshoot to about 900 uA during the ramp and recover only as the 100 kHz filters on L and U catch up, since each amplifier compares the fast mirror input with a slow copy of its tail node.
 - Trials (startup bench at ss_3v0_m40c): an RC filter on each replica drive as well gave 0.73 us at Ix = 0 but still 5.77 us at -200 uA; faster drive filters (rhigh 50 um, cmim 21 um) gave 5.28 us.
-- Fix: the L and U filters at 200 squares (about 150 kHz): 3.71 us at -200 uA and 1.02 us at +200 uA. |Iz/Ix + 1| from 10 kHz to 1 MHz stays at 0.066 at ss_3v0_125c (0.066 before).
+- Fix: the L and U filters at 200 squares (about 150 kHz): 3.71 us at -200 uA and 1.02 us at +200 uA. \|Iz/Ix + 1\| from 10 kHz to 1 MHz stays at 0.066 at ss_3v0_125c (0.066 before).
 
 Tail current lost after extraction
 ----------------------------------
@@ -178,3 +178,13 @@ Solver error in the Iz operating point
 - Third symptom: in the first 200-sample run at tt_3v3_27c (``make mismatch200``), sample 192 of the convey bench stopped: the negative half sweep's fresh operating point at Ix = 0 failed in ngspice's direct solve, both gmin steppings, source stepping and the transient fallback, although the positive sweep's at -2 uA had converged in the same deck. Raising the iteration limit to 300 did not help, and a limit of 500 with 50 gmin and 50 source steps made both sweeps fail. The sample's circuit works: started at +2, -1 or -2 uA instead, the same half sweep ran through to -200 uA, and where X was printed at -200 uA (the starts at +2 and -2 uA) it lay within 0.1 mV of its value at the start.
 - Cause: solver luck at one fresh operating point, not the circuit. ngspice solves the first point of every sweep from its own initial guess, so the same source value gives the same operating point in the same deck.
 - Fix: both half sweeps start at -2 uA. The negative one then repeats the operating point that the positive one has already solved (the rerun of sample 192 read the same first-point Iz to ten digits in both), and the post step still drops both first points, so Ix = -2 uA is not read.
+
+Model bench
+-----------
+
+- Symptom: the model bench stopped at ff_3v6_m40c on its first run at that corner, while the same deck had given figures at tt_3v3_27c.
+- Cause: the bench took every ngspice line that named a singular matrix as an error. At ff_3v6_m40c the first operating point of the DC sweep meets a singular matrix and ngspice recovers by gmin stepping.
+- Fix: only error lines, an interrupted simulation and a timestep too small stop the bench. The data is judged by what it holds: 200 points in the DC sweep, an ac run that falls by 3 dB, and a rail current for each code.
+- Second symptom: the committed curve of Iz + Ix against Ix (doc/plots) showed a 1.1 uA spike at Ix = 0, which no row read.
+- Cause: the plot script joined the convey bench's half sweeps with their first points, the fresh operating points that the convey bench's post step drops (Solver error in the Iz operating point).
+- Fix: the plot script drops the same points, and the model bench does too.

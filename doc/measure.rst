@@ -32,27 +32,27 @@ Every routine works on plain lists and stops with an error on empty lists, lists
    * - ``linefit xs ys``
      - Least-squares line, returned as ``{slope intercept}``.
    * - ``transfer xs ys``
-     - For Iz against Ix. ``slope`` and ``intercept`` of the least-squares line, ``gain_error_pct`` = 100 |slope + 1|, ``residual`` = largest |Iz - fit|, ``error`` = largest |Iz + Ix|.
+     - For Iz against Ix. ``slope`` and ``intercept`` of the least-squares line, ``gain_error_pct`` = 100 \|slope + 1\|, ``residual`` = largest \|Iz - fit\|, ``error`` = largest \|Iz + Ix\|.
    * - ``slope_at xs ys x0 halfwidth``
-     - Least-squares slope of the points with |x - x0| <= halfwidth. We use it for r_x as dVx/dIx at Ix = 0. At least three points must fall in the window.
+     - Least-squares slope of the points with \|x - x0\| <= halfwidth. We use it for r_x as dVx/dIx at Ix = 0. At least three points must fall in the window.
    * - ``first_drop_hz freqs mags ?refdb? ?dropdb?``
-     - The first frequency, scanning up from the lowest one, where 20 log10 |H| falls to refdb - dropdb. The reference defaults to the level at the lowest frequency and the drop to 3 dB. The crossing is interpolated linearly in log f and dB. A mid-band dip therefore sets the bandwidth even when the response recovers above it.
+     - The first frequency, scanning up from the lowest one, where 20 log10 \|H\| falls to refdb - dropdb. The reference defaults to the level at the lowest frequency and the drop to 3 dB. The crossing is interpolated linearly in log f and dB. A mid-band dip therefore sets the bandwidth even when the response recovers above it.
    * - ``worst_abs values``
      - Largest magnitude, whatever its sign or place in the list.
    * - ``largest_deviation values references``
-     - Largest |value - reference| over pairs.
+     - Largest \|value - reference\| over pairs.
    * - ``magnitude values``
-     - |z| of each complex pair.
+     - \|z\| of each complex pair.
    * - ``tian_loop_gain v1 i1 v2 i2``
      - Loop gain T at each frequency from the two runs of the probe below.
    * - ``phase_margin freqs T``
-     - ``dc_gain_db`` is |T| at the lowest frequency. ``crossover_hz`` is the first frequency, scanning up, where |T| falls to 1, interpolated in log f and dB. ``pm_deg`` is 180 degrees plus the phase of T there, with the phase unwrapped from the lowest frequency.
+     - ``dc_gain_db`` is \|T\| at the lowest frequency. ``crossover_hz`` is the first frequency, scanning up, where \|T\| falls to 1, interpolated in log f and dB. ``pm_deg`` is 180 degrees plus the phase of T there, with the phase unwrapped from the lowest frequency.
    * - ``thd_pct times values f0 nharm``
      - THD in percent of the fundamental. We take the last whole number of periods in the record (at least two), resample them uniformly by linear interpolation with at least 64 points a period, remove the mean and evaluate the DFT at f0 to nharm times f0.
    * - ``settle_time times values final tolerance t0``
      - Time after t0 at which the signal last enters the band final (1 +- tolerance) and stays in it to the end of the record, interpolated on the band edge. When final is 0 the band is +-tolerance in absolute terms. The result is 0 when the signal never leaves the band after t0, and an error when it is outside at the end.
 
-Frequencies are sorted before a scan, so the order of a sweep never changes a crossing. ``phase_margin`` stops with an error when |T| starts at or below 1, never falls to 1 within the sweep, or has a negative real part at the lowest frequency. The last case is positive feedback or a probe placed backwards.
+Frequencies are sorted before a scan, so the order of a sweep never changes a crossing. ``phase_margin`` stops with an error when \|T\| starts at or below 1, never falls to 1 within the sweep, or has a negative real part at the lowest frequency. The last case is positive feedback or a probe placed backwards.
 
 Loop gain
 ---------

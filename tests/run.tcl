@@ -657,6 +657,130 @@ test rules-2.1 {the rule check refuses a missing, empty or garbled layout} -body
     }
 } -result {1 1 1}
 
+# DATASHEET
+# A small run in tests/cases/datasheet: each worst line is known, with the worst first
+# in phase_margin, last in function, a tie in rx and the window's low edge in
+# ib_full_scale_pos. model_icarus was not measured, so its name comes from the case's
+# own configuration.
+source [file join $root scripts datasheet.tcl]
+set datasheet_case [file join $cases datasheet]
+set datasheet_config [file join $datasheet_case coltrac.toml]
+
+proc datasheet_cells {name keys} {
+    global datasheet_case datasheet_config
+    set row [datasheet::row [datasheet::rows $datasheet_case $datasheet_config] $name]
+    lmap key $keys {dict get $row $key}
+}
+
+# A copy of the case with one file replaced, or removed when the text is empty.
+proc datasheet_variant {name file text} {
+    global datasheet_case scratch
+    set folder [file join $scratch datasheet_$name]
+    file delete -force $folder
+    file copy $datasheet_case $folder
+    set path [file join $folder $file]
+    if {$text eq ""} {
+        file delete $path
+    } else {
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    return $folder
+}
+
+proc datasheet_script {spec} {
+    global root_dir datasheet_config
+    set out [file join $spec out]
+    file delete -force $out
+    set status [catch {exec tclsh [file join $root_dir scripts datasheet.tcl] -run tests \
+        -config $datasheet_config -out $out $spec 2>@1} output]
+    list $status $output [glob -nocomplain -directory $out *.rst]
+}
+
+proc datasheet_refuses {spec pattern} {
+    lassign [datasheet_script $spec] status output written
+    regsub {\nchild process exited abnormally$} $output {} output
+    list $status [string match $pattern $output] $written
+}
+
+proc case_text {file} {
+    global datasheet_case
+    set channel [open [file join $datasheet_case $file] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test datasheet-1.1 {the worst line is found when it comes first} -body {
+    datasheet_cells phase_margin {worst status}
+} -result {{61.5 at tt_3v3_27c ix_ua=200 vy=1.2} met}
+
+test datasheet-1.2 {the worst line is found when it comes last} -body {
+    datasheet_cells function worst
+} -result {{0.1365 at ff_3v6_m40c vy=2.0}}
+
+test datasheet-1.3 {a window takes the least margin to either edge, a tie the first line} -body {
+    list [datasheet_cells ib_full_scale_pos worst] [datasheet_cells rx worst]
+} -result {{{261 at ss_3v0_125c vy=1.6}} {{1.538 at ss_3v0_125c vy=1.6}}}
+
+test datasheet-1.4 {typical: one line as it is, vy=1.6 of several, else the worst with its place} -body {
+    lmap name {iz_offset_sigma rx function phase_margin} {
+        datasheet_cells $name typical
+    }
+} -result {0.3698 0.898 {{0.0175 (vy=1.6)}} {{61.5 (worst, ix_ua=200 vy=1.2)}}}
+
+test datasheet-1.5 {status, stretch and source of each kind of row} -body {
+    lmap name {thd model_icarus ib_full_scale_pos} {
+        datasheet_cells $name {status stretch worst source}
+    }
+} -result {{missed 1 {0.30451 at tt_3v3_27c} {extracted core}} {{not measured} 0 {not measured} {model against extracted core}} {met 1 {261 at ss_3v0_125c vy=1.6} {extracted core}}}
+
+test datasheet-1.6 {the script writes both tables, named after the run} -body {
+    global datasheet_case
+    lassign [datasheet_script $datasheet_case] status output
+    set out [file join $datasheet_case out]
+    set channel [open [file join $out datasheet_rows.rst] r]
+    set rows [split [read $channel] \n]
+    close $channel
+    set channel [open [file join $out datasheet_model.rst] r]
+    set model [read $channel]
+    close $channel
+    file delete -force $out
+    list $status [lindex $rows 0] [expr {[lsearch -exact $rows "   * - model_icarus"] > 0}] \
+        [string match "*IQ_CODE1\n     - quiescent current, code 1\n     - uA\n     - 60\n     - 55\n     - 66\n*" $model]
+} -result {0 {.. Written by scripts/datasheet.tcl from table.md and values.csv of the run "tests". Changes belong in the script.} 1 1}
+
+test datasheet-2.1 {an empty table.md is refused and nothing is written} -body {
+    datasheet_refuses [datasheet_variant empty_table table.md \n] {*table.md: empty*}
+} -result {1 1 {}}
+
+test datasheet-2.2 {a non-numeric value in values.csv is refused} -body {
+    set text [string map {0.0175,uA 0.O175,uA} [case_text values.csv]]
+    datasheet_refuses [datasheet_variant garbled_values values.csv $text] {*'0.O175' is not a number*}
+} -result {1 1 {}}
+
+test datasheet-2.3 {a values.csv whose worst line disagrees with table.md is refused} -body {
+    set text [string map {61.5,deg 62.5,deg} [case_text values.csv]]
+    datasheet_refuses [datasheet_variant moved_worst values.csv $text] {*row phase_margin*does not match table.md*}
+} -result {1 1 {}}
+
+test datasheet-2.4 {a corner without its model parameters is refused} -body {
+    datasheet_refuses [datasheet_variant no_corner model/ss_3v0_125c/coltrac_params.txt ""] \
+        {*ss_3v0_125c/coltrac_params.txt: no such file*}
+} -result {1 1 {}}
+
+test datasheet-2.5 {a garbled or short parameter file is refused} -body {
+    set file model/ff_3v6_m40c/coltrac_params.txt
+    list [datasheet_refuses [datasheet_variant bad_number $file [string map {"Q 0.9" "Q 0,9"} [case_text $file]]] \
+            {*'0,9' is not a number*}] \
+        [datasheet_refuses [datasheet_variant no_q $file [string map {"Q 0.9\n" ""} [case_text $file]]] \
+            {*coltrac_params.txt: no Q}]
+} -result {{1 1 {}} {1 1 {}}}
+
+# MODEL
+source [file join $root tests model.tcl]
+
 # SUMMARY
 set passed $::tcltest::numTests(Passed)
 set failed [expr {$::tcltest::numTests(Failed) + $::tcltest::numTests(Skipped)}]

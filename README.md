@@ -11,11 +11,11 @@ Coltrac is a class-AB negative second-generation current conveyor (CCII-) for th
   IREF ──► coltrac_bias ──► VBN, VBP, VBPC, cascode gate at IREF, VR = VDD/2
 ```
 
-The accuracy rests on Kirchhoff's law at the two tail nodes, Iz + Ix = I15 - I17. Both tails mirror one series current, and the two compensation amplifiers hold each mirror input's drain at its tail's drain, so channel-length modulation cancels. The dynamic bias (CMOS pairs in the series path, driven from G through level shifters and an RC filter) keeps the quiescent current low and lets the tails grow with |Ix|. There is no synthesised logic. The two code pins CTL1 and CTL0 drive thick-oxide switches directly, because the kit's standard cells are 1.2 V devices and the IP has only the 3.3 V rail. The logic items of the check (bench around the model, reset test, OpenROAD flow and slack, logic fault) therefore do not apply.
+The accuracy rests on Kirchhoff's law at the two tail nodes, Iz + Ix = I15 - I17. Both tails mirror one series current, and the two compensation amplifiers hold each mirror input's drain at its tail's drain, so channel-length modulation cancels. The dynamic bias (CMOS pairs in the series path, driven from G through level shifters and an RC filter) keeps the quiescent current low and lets the tails grow with |Ix|. There is no synthesised logic. The two code pins CTL1 and CTL0 drive thick-oxide switches directly, because the kit's standard cells are 1.2 V devices and the IP has only the 3.3 V rail. The logic items of the check (reset test, OpenROAD flow and slack, logic fault) therefore do not apply. The real-number model has its own self-checking testbench (doc/model.rst).
 
 ## Results
 
-All figures below come from one whole run of `.ci/run` (`make check`) on a clean clone of this tree, over the four locked corners, Vy and Ix as the rows ask. The output stage and both compensation amplifiers are drawn in Magic and simulated extracted (capacitance only). The input stage and the bias block are xschem schematics with estimated wire loads. No figure comes from a model, because no model exists yet.
+All figures below come from one whole run of `.ci/run` (`make check`) on a clean clone of this tree, over the four locked corners, Vy and Ix as the rows ask. The output stage and both compensation amplifiers are drawn in Magic and simulated extracted (capacitance only). The input stage and the bias block are xschem schematics with estimated wire loads. The model rows compare the real-number SystemVerilog model, fitted at each corner to block runs of that extracted core, with the extracted sweep (doc/model.rst). doc/datasheet.rst holds every row with its worst and typical figure, the model's parameters at each corner and the main curves, all from one `make check` on this tree.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -34,11 +34,13 @@ All figures below come from one whole run of `.ci/run` (`make check`) on a clean
 | rail current at Ix = 0 | ≤ 200 uA | 179 uA | tt_3v3_27c | extracted core |
 | r_x (stretch) | ≤ 5 Ohm | 1.54 Ohm | ss_3v0_125c, Vy = 1.6 V | extracted core |
 | THD at 100 uA, 100 kHz (stretch) | ≤ 0.1 % | 0.30 % (missed) | tt_3v3_27c | extracted core |
-| model against extracted sweep | ≤ 1 uA | not built | | |
+| model against extracted sweep, Icarus Verilog | ≤ 1 uA | 0.0070 uA | ss_3v0_125c | model against extracted core |
+| model against extracted sweep, Verilator | ≤ 1 uA | 0.0070 uA | ss_3v0_125c | model against extracted core |
+| gain error of the model's own sweep | ≤ 1 % | 0.017 % | ss_3v0_125c | model against extracted core |
 
-"Extracted core" means the three drawn cells extracted and the rest schematic. The Y-to-X loop crosses between 9.3 and 29 MHz and is read at X's driver side, with the sense input and the Miller capacitor on the load side. Read at XS alone, as a diagnostic, it gives 38.7 to 54.0 deg. The tail loops cross between 1.2 and 2.7 MHz. The drawn output stage passes DRC and LVS with both amplifiers (signoff/coltrac_output.toml, SIGNOFF PASS), its own row holds |Iz + Ix| of the extracted output stage driven at G to 0.11 uA at worst (ss_3v0_125c, limit 1 uA), and the planted layout fault (a missing via on the PMOS tail's source strap) fails LVS. The project's own check of LU.b and the wide-line spacing finds nothing in the three cells.
+"Extracted core" means the three drawn cells extracted and the rest schematic. The Y-to-X loop crosses between 9.3 and 29 MHz and is read at X's driver side, with the sense input and the Miller capacitor on the load side. Read at XS alone, as a diagnostic, it gives 38.7 to 54.0 deg. The tail loops cross between 1.2 and 2.7 MHz. The drawn output stage passes DRC and LVS with both amplifiers (signoff/coltrac_output.toml, SIGNOFF PASS), its own row holds |Iz + Ix| of the extracted output stage driven at G to 0.11 uA at worst (ss_3v0_125c, limit 1 uA), and the planted layout fault (a missing via on the PMOS tail's source strap) fails LVS. The project's own check of LU.b and the wide-line spacing finds nothing in the three cells. Both planted circuit faults are caught in the same run: M22's drain tied to VSS instead of D16 (in the schematic and the layout alike) raises the fitted model's gain error to 61.7 to 65.3 % (row gain_error_model), and the bias block's reference diode at half its width raises the rail current to 259 uA (row supply_current).
 
-The project adds rows of its own from the design reviews and the runs. Power-up with ±200 uA already flowing settles within 3.69 us at every corner, with X at most 0.63 mV from Y at the end. The ac and loop benches take their operating point from a transient start and hold |Vx - Vy| there at 0.64 mV at worst. The band from 10 kHz to 1 MHz holds |Iz/Ix + 1| at 0.069 at worst (limit 0.1). A full-scale column step still drives X by up to 2.15 V (limit 50 mV) and Iz settles in 1.50 us (limit 1 us); both rows are open. Five stretch figures miss. The current gain peaks by up to 3.8 dB (limit 1 dB), which also sets |Iz/Ix + 1| up to 10 MHz at 0.95. IB at +200 uA reaches 322.7 uA at ff_3v6_m40c against a window of 260 to 320 uA. The idle IB moves by 2.2 % from 3.0 to 3.6 V (limit 1 %), and THD is 0.30 %. Met: residual and gain error over 30 mismatch samples (0.88 uA, 0.024 %) and the tail loops' step response (undershoot at most 5.2 %). Over 200 mismatch samples at tt_3v3_27c (`make mismatch200`, outside CI, same netlists) the Iz and Vx sigmas read 0.372 uA and 2.46 mV, and the worst residual 0.98 uA, 2 % under its stretch line. The crossings of the specification's ranges and the 200-sample runs are recorded in doc/corners.rst. The open items are listed in `signoff/pending`. doc/design.rst gives the operating point, the loops, the layout and the plots, doc/error_budget.rst the budget against these runs, doc/design_review.rst the review findings with their tests, and doc/failures.rst what went wrong on the way.
+The project adds rows of its own from the design reviews and the runs. Power-up with ±200 uA already flowing settles within 3.69 us at every corner, with X at most 0.63 mV from Y at the end. The ac and loop benches take their operating point from a transient start and hold |Vx - Vy| there at 0.64 mV at worst. The band from 10 kHz to 1 MHz holds |Iz/Ix + 1| at 0.069 at worst (limit 0.1). A full-scale column step still drives X by up to 2.15 V (limit 50 mV) and Iz settles in 1.50 us (limit 1 us); both rows are open. Five stretch figures miss. The current gain peaks by up to 3.8 dB (limit 1 dB), which also sets |Iz/Ix + 1| up to 10 MHz at 0.95. IB at +200 uA reaches 322.7 uA at ff_3v6_m40c against a window of 260 to 320 uA. The idle IB moves by 2.2 % from 3.0 to 3.6 V (limit 1 %), and THD is 0.30 %. The model's sweeps in Icarus Verilog and Verilator agree exactly, and its testbench passes all 67 checks in both at every corner (project rows model_simulators_agree and model_testbench). Met: residual and gain error over 30 mismatch samples (0.88 uA, 0.024 %) and the tail loops' step response (undershoot at most 5.2 %). Over 200 mismatch samples at tt_3v3_27c (`make mismatch200`, outside CI, same netlists) the Iz and Vx sigmas read 0.372 uA and 2.46 mV, and the worst residual 0.98 uA, 2 % under its stretch line. The crossings of the specification's ranges and the 200-sample runs are recorded in doc/corners.rst. The open items are listed in `signoff/pending`. doc/design.rst gives the operating point, the loops, the layout and the plots, doc/error_budget.rst the budget against these runs, doc/design_review.rst the review findings with their tests, and doc/failures.rst what went wrong on the way.
 
 ## Use
 
@@ -46,13 +48,13 @@ The main job, the whole circuit at typical (the convey sweep at tt_3v3_27c):
 
     make typical
 
-The tests of the measurement scripts and of the rule check:
+The tests of the measurement scripts, the rule check, the model's fit and the datasheet script, with the model's testbench in Icarus Verilog and Verilator (`make model-tests`):
 
     make tests
 
-`make sim BENCH=loop CORNER=ss_3v0_125c` runs one bench at one corner, and `make check` runs signoff on every configuration in `signoff/`. `make layout` draws the three drawn cells from their Magic scripts, `make rules` measures LU.b and the wide-line spacing on them with the project's own runset, and `make layout-plots` redraws their pictures (it needs ImageMagick). `make crossings` and `make mismatch200` are the runs outside CI that doc/corners.rst records. `make devices` rewrites the device table in doc/devices.rst, and `make plots` redraws the curves in doc/plots from the last `make check` (it needs gnuplot). CI runs `bash .ci/run`.
+`make sim BENCH=loop CORNER=ss_3v0_125c` runs one bench at one corner, and `make check` runs signoff on every configuration in `signoff/`. `make layout` draws the three drawn cells from their Magic scripts, `make rules` measures LU.b and the wide-line spacing on them with the project's own runset, and `make layout-plots` redraws their pictures (it needs ImageMagick). `make crossings` and `make mismatch200` are the runs outside CI that doc/corners.rst records. `make model-records` fits the model at typical and records its THD and full-linearity sweep beside the transistors', and `make model-timing` times its sweep against the transistors' (doc/model.rst). `make devices` rewrites the device table in doc/devices.rst, `make plots` redraws the curves in doc/plots from the last `make check` (it needs gnuplot), and `make datasheet` also rewrites the datasheet's tables from that run. CI runs `bash .ci/run`.
 
-The project needs `signoff`, the sign-off command installed on the machine, besides xschem, ngspice, Magic, netgen, KLayout, Tcl with tcllib and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending` the verdict is SIGNOFF OPEN, and Coltrac is not signed off.
+The project needs `signoff`, the sign-off command installed on the machine, besides xschem, ngspice, Magic, netgen, KLayout, Icarus Verilog, Verilator with a C++ compiler, Tcl with tcllib and the IHP SG13G2 kit under `PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending` the verdict is SIGNOFF OPEN, and Coltrac is not signed off.
 
 ## Layout of the tree
 
@@ -62,9 +64,10 @@ The project needs `signoff`, the sign-off command installed on the machine, besi
 | layout/ | one Magic Tcl script for each drawn cell |
 | rules/ | the project's own runset for LU.b and the wide-line spacing |
 | spice/coltrac.spice | the top, with the loop breaks one level above the leaves |
+| model/ | the real-number SystemVerilog model and its self-checking testbench |
 | benches/ | ngspice decks of the signoff benches, and the device sweeps |
-| scripts/ | raw-file reader, measurements and post steps in Tcl |
-| tests/ | tests of the measurement scripts and the rule check, with their inputs in tests/cases and the planted layout fault in tests/faults |
+| scripts/ | raw-file reader, measurements, post steps, the model bench and its fit, plots and the datasheet's tables, in Tcl |
+| tests/ | tests of the measurement scripts, the rule check, the model's fit and testbench and the datasheet script, with their inputs in tests/cases, and the planted circuit and layout faults in tests/faults |
 | crossings/ | the configuration of the crossing run outside CI |
 | signoff/ | configurations (the whole circuit, kind models; the drawn output stage, kind analog), the locked limits and the pending list |
-| doc/ | design notes, error budget, design review, failures, device table, measurements, crossings and long mismatch runs |
+| doc/ | datasheet, design notes, model, error budget, design review, failures, device table, measurements, crossings and long mismatch runs |
