@@ -1,5 +1,6 @@
 package require Tcl 8.6
 package require csv
+source [file join [file dirname [file normalize [info script]]] model_sim.tcl]
 
 namespace eval datasheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -380,38 +381,6 @@ proc datasheet::corners {rows} {
     return $corners
 }
 
-# MODEL PARAMETERS
-proc datasheet::read_parameters {path} {
-    variable parameters
-    set values [dict create]
-    set number 0
-    foreach line [split [read_text $path] \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2} {
-            error "$path line $number: '$line' is not 'NAME VALUE'"
-        }
-        lassign $fields name value
-        if {![dict exists $parameters $name]} {
-            error "$path line $number: unknown parameter $name"
-        }
-        if {[dict exists $values $name]} {
-            error "$path line $number: $name given twice"
-        }
-        dict set values $name [number $path $number $value]
-    }
-    set missing [lmap name [dict keys $parameters] {
-        if {[dict exists $values $name]} continue
-        set name
-    }]
-    if {[llength $missing] > 0} {
-        error "$path: no [join $missing {, }]"
-    }
-    return $values
-}
-
 # RST
 proc datasheet::rst_text {text} {
     set text [string map [list "\\" "\\\\" | "\\|" * "\\*" ` "\\`"] [plain_text $text]]
@@ -465,10 +434,13 @@ proc datasheet::model_rst {spec rows run} {
         return "$comment\n\nThe run \"$run\" holds no fitted model parameters, because its model rows were not measured.\n"
     }
 
+    if {[dict keys $parameters] ne [list {*}$model_sim::names]} {
+        error "the datasheet's model parameters differ from the model's: [dict keys $parameters]"
+    }
     set corners [corners $rows]
     set fitted [dict create]
     foreach corner $corners {
-        dict set fitted $corner [read_parameters [file join $folder $corner coltrac_params.txt]]
+        dict set fitted $corner [model_sim::read_parameters [file join $folder $corner coltrac_params.txt]]
     }
     set cells {}
     dict for {name description} $parameters {

@@ -26,22 +26,34 @@ proc model_sim::write_parameters {path parameters} {
 proc model_sim::read_parameters {path} {
     variable names
     if {![file isfile $path]} {
-        error "parameters: $path is missing"
+        error "parameters: $path: no such file"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
     set parameters [dict create]
+    set number 0
     foreach line [split [string trim $text] \n] {
-        if {[llength $line] != 2 || [lindex $line 0] ni $names
-                || ![string is double -strict [lindex $line 1]] || [regexp -nocase {nan|inf} [lindex $line 1]]} {
-            error "parameters: $path: unread line '$line'"
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2} {
+            error "parameters: $path line $number: '$line' is not 'NAME VALUE'"
         }
-        dict set parameters {*}$line
+        lassign $fields name value
+        if {$name ni $names} {
+            error "parameters: $path line $number: unknown parameter $name"
+        }
+        if {[dict exists $parameters $name]} {
+            error "parameters: $path line $number: $name given twice"
+        }
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "parameters: $path line $number: '$value' is not a number"
+        }
+        dict set parameters $name $value
     }
     foreach name $names {
         if {![dict exists $parameters $name]} {
-            error "parameters: $path has no $name"
+            error "parameters: $path: no $name"
         }
     }
     return $parameters

@@ -58,6 +58,21 @@ proc setting {qualifiers name} {
     return $value
 }
 
+proc gain_plot {name title commands} {
+    global output
+    gnuplot "set terminal pngcairo size 640,400 font ',10' noenhanced
+set output '[file join $output $name]'
+set title '$title (drawn cells extracted, make check)'
+set xlabel 'frequency (Hz)'
+set ylabel '|Iz/Ix| (dB)'
+set logscale x
+set format x '%.0s%c'
+set yrange \[-20:8\]
+set grid
+set key bottom left
+$commands"
+}
+
 proc current_gain_db {path} {
     set plot [lindex [raw::read [need $path]] 0]
     set gains {}
@@ -106,17 +121,7 @@ foreach ix {-200 0 200} {
     write_columns $data [list $freqs $gains]
     lappend lines "'$data' using 1:2 with lines title 'Ix = $ix uA'"
 }
-gnuplot "set terminal pngcairo size 640,400 font ',10' noenhanced
-set output '[file join $output current_gain.png]'
-set title '|Iz/Ix|, tt_3v3_27c, Vy = 1.2 V (drawn cells extracted, make check)'
-set xlabel 'frequency (Hz)'
-set ylabel '|Iz/Ix| (dB)'
-set logscale x
-set format x '%.0s%c'
-set yrange \[-20:8\]
-set grid
-set key bottom left
-plot [join $lines {, }]"
+gain_plot current_gain.png "|Iz/Ix|, tt_3v3_27c, Vy = 1.2 V" "plot [join $lines {, }]"
 
 # CURRENT GAIN AT EVERY CORNER
 # At the column current and Vy of the least bandwidth, which is marked at -3 dB.
@@ -131,17 +136,7 @@ foreach corner $corners {
     lappend lines "'$data' using 1:2 with lines title '$corner'"
 }
 set bandwidth_hz [expr {1e6 * [dict get $worst value]}]
-gnuplot "set terminal pngcairo size 640,400 font ',10' noenhanced
-set output '[file join $output current_gain_corners.png]'
-set title '|Iz/Ix| at Ix = $ix uA, Vy = $vy V (drawn cells extracted, make check)'
-set xlabel 'frequency (Hz)'
-set ylabel '|Iz/Ix| (dB)'
-set logscale x
-set format x '%.0s%c'
-set yrange \[-20:8\]
-set grid
-set key bottom left
-set label 1 'least bandwidth [datasheet::figure [dict get $worst value]] MHz, [dict get $worst corner]' at $bandwidth_hz,-3 right offset -1,-0.6
+gain_plot current_gain_corners.png "|Iz/Ix| at Ix = $ix uA, Vy = $vy V" "set label 1 'least bandwidth [datasheet::figure [dict get $worst value]] MHz, [dict get $worst corner]' at $bandwidth_hz,-3 right offset -1,-0.6
 plot [join $lines {, }], '-' using 1:2 with points pointtype 7 pointsize 0.8 linecolor 'black' notitle
 $bandwidth_hz -3
 e"
