@@ -50,7 +50,8 @@ With u = Ix / 200 uA held within ±1 and Pn the Legendre polynomials:
 - Iz follows Iz,static through H(s) = 1 / (1 + s / (Q w0) + s² / w0²), w0 = 2 pi F0
 - idd = IQ_CODE0 to IQ_CODE3, by code
 
-Over ±200 uA the Legendre terms are orthogonal to the straight line, so IZ_OFFSET and GAIN_ERROR are the best-fit line's offset and gain error and the four residual terms hold what the line leaves.
+Over ±200 uA the Legendre terms are orthogonal to a straight line, so IZ_OFFSET and GAIN_ERROR come close to the best-fit line's offset and gain error, and the four residual terms hold what the line leaves.
+On the 41 points of the fit the orthogonality is not exact, which is why the row gain_error_model reads the model's own sweep rather than GAIN_ERROR.
 Beyond full scale the residual is held at its end value.
 The two poles are stepped every TSTEP_NS (0.5 ns) with the exact transition matrix for an input held over one step, so the step size adds no error to the step response, and an input change is seen at the next update.
 The defaults in the source are the fit at tt_3v3_27c.

@@ -9,8 +9,8 @@ module coltrac #(
     parameter real R_X         = 0.896,     // Ohm, dVx/dIx at Ix = 0
 
     // CURRENT GAIN
-    parameter real IZ_OFFSET   = -5.69e-9,  // A, Iz of the best-fit line at Ix = 0
-    parameter real GAIN_ERROR  = -1.09e-5,  // Iz/Ix of that line is -(1 + GAIN_ERROR)
+    parameter real IZ_OFFSET   = -5.69e-9,  // A, P0 term of Iz
+    parameter real GAIN_ERROR  = -1.09e-5,  // P1 term of Iz is -(1 + GAIN_ERROR) Ix
 
     // RESIDUAL, Legendre terms in Ix / 200 uA
     parameter real RESIDUAL_P2 = -9.48e-9,  // A
