@@ -37,3 +37,15 @@ puts [format "bw_mhz = %.4f" [expr {1e-6 * $bandwidth}]]
 puts [format "track_error = %.5f" [measure::worst_abs $band]]
 puts [format "mid_error = %.5f" [measure::worst_abs $low_band]]
 puts [format "peaking_db = %.3f" [expr {20.0 * log10($peak)}]]
+
+# X IMPEDANCE AT 1 MHZ
+set impedances {}
+foreach v [raw::vector $plot v(x)] x [raw::vector $plot i(vxm)] {
+    lassign $v vr vi
+    lassign $x xr xi
+    set norm [expr {$xr * $xr + $xi * $xi}]
+    lappend impedances [list [expr {($vr * $xr + $vi * $xi) / $norm}] [expr {($vi * $xr - $vr * $xi) / $norm}]]
+}
+lassign [measure::complex_at $freqs $impedances 1e6] zr zi
+puts [format "zx_ohm = %.2f" [expr {hypot($zr, $zi)}]]
+puts [format "l_uh = %.3f" [expr {1e6 * $zi / (2.0 * acos(-1.0) * 1e6)}]]

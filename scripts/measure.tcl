@@ -3,7 +3,7 @@ package provide coltrac::measure 1.0
 
 namespace eval measure {
     namespace export linefit transfer slope_at first_drop_hz worst_abs largest_deviation \
-        magnitude tian_loop_gain phase_margin thd_pct settle_time
+        magnitude complex_at tian_loop_gain phase_margin thd_pct settle_time integral
     variable pi [expr {acos(-1.0)}]
 }
 
@@ -178,6 +178,34 @@ proc measure::first_drop_hz {freqs mags {refdb ""} {dropdb 3.0}} {
         }
     }
     error "first_drop_hz: response never falls to $target dB up to [lindex $freqs end] Hz"
+}
+
+# Real and imaginary parts are interpolated linearly in log f between the two
+# neighbouring points.
+proc measure::complex_at {freqs values f} {
+    Numbers complex_at $freqs 2
+    Numbers complex_at [list $f]
+    set values [Complex complex_at $values]
+    if {[llength $freqs] != [llength $values]} {
+        error "complex_at: [llength $freqs] frequencies against [llength $values] values"
+    }
+    lassign [Ascending complex_at $freqs $values] freqs values
+    if {[lindex $freqs 0] <= 0.0} {
+        error "complex_at: frequencies must be positive"
+    }
+    if {$f < [lindex $freqs 0] || $f > [lindex $freqs end]} {
+        error "complex_at: $f Hz is outside the sweep from [lindex $freqs 0] to [lindex $freqs end] Hz"
+    }
+    set k 1
+    while {[lindex $freqs $k] < $f} {
+        incr k
+    }
+    set f0 [lindex $freqs $k-1]
+    set f1 [lindex $freqs $k]
+    set fraction [expr {log($f / $f0) / log($f1 / $f0)}]
+    lassign [lindex $values $k-1] r0 i0
+    lassign [lindex $values $k] r1 i1
+    list [expr {$r0 + $fraction * ($r1 - $r0)}] [expr {$i0 + $fraction * ($i1 - $i0)}]
 }
 
 # LOOP GAIN
@@ -376,4 +404,36 @@ proc measure::settle_time {times values final tolerance t0} {
     set yb [lindex $values $outside+1]
     set edge [expr {$ya > $high ? $high : $low}]
     expr {$ta + ($tb - $ta) * ($edge - $ya) / ($yb - $ya) - $t0}
+}
+
+# Trapezoids on the simulator's own grid, with the signal interpolated linearly at
+# both ends of the window.
+proc measure::integral {times values from to} {
+    Pair integral $times $values 2
+    Numbers integral [list $from $to]
+    Increasing integral $times
+    if {$from >= $to} {
+        error "integral: window from $from to $to is empty"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "integral: window from $from to $to leaves the record, [lindex $times 0] to [lindex $times end]"
+    }
+    set sum 0.0
+    set last [expr {[llength $times] - 1}]
+    for {set k 0} {$k < $last} {incr k} {
+        set ta [lindex $times $k]
+        set tb [lindex $times $k+1]
+        if {$tb <= $from || $ta >= $to} {
+            continue
+        }
+        set ya [lindex $values $k]
+        set yb [lindex $values $k+1]
+        set slope [expr {($yb - $ya) / ($tb - $ta)}]
+        set start [expr {max($ta, $from)}]
+        set stop [expr {min($tb, $to)}]
+        set first [expr {$ya + $slope * ($start - $ta)}]
+        set second [expr {$ya + $slope * ($stop - $ta)}]
+        set sum [expr {$sum + 0.5 * ($first + $second) * ($stop - $start)}]
+    }
+    return $sum
 }
