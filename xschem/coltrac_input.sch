@@ -20,16 +20,20 @@ T {OUTPUT CASCODE} 900 -290 0 0 0.4 0.4 {}
 T {wide cascode, Miller node pole} 870 -175 0 0 0.25 0.25 {}
 T {8 uA branch, low gm/ID} 870 -35 0 0 0.25 0.25 {}
 T {COMPENSATION} 1240 -340 0 0 0.4 0.4 {}
-T {indirect Miller comp from X} 1350 -205 0 0 0.25 0.25 {}
+T {indirect Miller comp from X, 30 um:} 1350 -205 0 0 0.25 0.25 {}
+T {outer zero below the crossover,} 1350 -185 0 0 0.25 0.25 {}
+T {M10's input pole above it} 1350 -165 0 0 0.25 0.25 {}
 T {CASCODE BOOST} 1040 -680 0 0 0.4 0.4 {}
-T {8 uA more through M10 lifts} 1040 -630 0 0 0.25 0.25 {}
-T {the Miller path's pole} 1040 -610 0 0 0.25 0.25 {}
+T {16 uA more through M10 lifts} 1040 -650 0 0 0.25 0.25 {}
+T {the Miller path's pole above} 1040 -630 0 0 0.25 0.25 {}
+T {the crossover of the small CG} 1040 -610 0 0 0.25 0.25 {}
 T {one 2 uA reference feeds both} 1040 -30 0 0 0.25 0.25 {}
 T {sides, long L, low gm/ID} 1040 -10 0 0 0.25 0.25 {}
-T {so the two 8 uA copies match} 1040 10 0 0 0.25 0.25 {}
+T {so the two 16 uA copies match,} 1040 10 0 0 0.25 0.25 {}
+T {NMOS at 4u/32u for Vx sigma} 1040 30 0 0 0.25 0.25 {}
 T {cascode for lambda match} 1300 -440 0 0 0.25 0.25 {}
-T {G load, sets the inner} 1540 -270 0 0 0.25 0.25 {}
-T {loop crossover} 1540 -250 0 0 0.25 0.25 {}
+T {small G load, X inductance} 1540 -270 0 0 0.25 0.25 {}
+T {CG/(gm_o gm_in) is set by it} 1540 -250 0 0 0.25 0.25 {}
 T {G CLAMPS} 1640 -680 0 0 0.4 0.4 {}
 T {off in use, G within a Vt of VR} 1760 -620 0 0 0.25 0.25 {}
 T {keep G from lifting L and D16 with} 1760 -480 0 0 0.25 0.25 {}
@@ -184,8 +188,8 @@ C {lab_pin.sym} 860 -50 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 960 -330 0 1 {name=l27 lab=G}
 C {sg13g2_pr/cap_cmim.sym} 1320 -250 0 0 {name=CC
 model=cap_cmim
-w=34u
-l=34u
+w=30u
+l=30u
 m=1
 spiceprefix=X
 }
@@ -239,8 +243,8 @@ C {lab_pin.sym} 1120 -590 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} 1120 -530 0 1 {name=l63 lab=NAR}
 C {lab_pin.sym} 1120 -560 0 1 {name=l64 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -80 0 0 {name=MNAR
-l=16u
-w=2u
+l=32u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -251,9 +255,9 @@ C {lab_pin.sym} 1120 -110 0 1 {name=l66 lab=NAR}
 C {lab_pin.sym} 1120 -50 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1120 -80 0 1 {name=l68 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1260 -80 0 0 {name=MNA
-l=16u
-w=8u
-ng=4
+l=32u
+w=32u
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -263,8 +267,8 @@ C {lab_pin.sym} 1280 -110 0 1 {name=l70 lab=CMP}
 C {lab_pin.sym} 1280 -50 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1280 -80 0 1 {name=l72 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1420 -80 0 0 {name=MNB
-l=16u
-w=2u
+l=32u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -288,8 +292,8 @@ C {lab_pin.sym} 1440 -530 0 1 {name=l79 lab=NBR}
 C {lab_pin.sym} 1440 -560 0 1 {name=l80 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1260 -560 0 0 {name=MPA
 l=16u
-w=16u
-ng=4
+w=32u
+ng=8
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -312,8 +316,8 @@ C {lab_pin.sym} 1280 -440 0 1 {name=l87 lab=G}
 C {lab_pin.sym} 1280 -470 0 1 {name=l88 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 1500 -250 0 0 {name=CG
 model=cap_cmim
-w=25u
-l=25u
+w=10u
+l=10u
 m=1
 spiceprefix=X
 }
