@@ -63,4 +63,11 @@ model-timing: netlist layout
 	signoff sim signoff/coltrac.toml model --corner tt_3v3_27c --out build/signoff/timing
 	tclsh scripts/model_timing.tcl build/signoff/timing
 
-.PHONY: crossings mismatch200 model-records model-timing
+# Vx and Iz after a full-scale reversal on the column bench at typical, with the
+# boost straps open and closed; needs gnuplot
+column-plot: netlist layout
+	signoff sim signoff/coltrac.toml column --corner tt_3v3_27c --at straps=0 --out build/signoff/column_before
+	signoff sim signoff/coltrac.toml column --corner tt_3v3_27c --at straps=1 --out build/signoff/column_after
+	tclsh scripts/column_plot.tcl build/signoff/column_before build/signoff/column_after
+
+.PHONY: crossings mismatch200 model-records model-timing column-plot

@@ -3,11 +3,15 @@ Coltrac convey: Iz against Ix over the full column current
 .include $ROOT/spice/coltrac.spice
 .include $ROOT/benches/fixture.inc
 
-xdut VDD 0 Y X X X Z IREF CTL1 CTL0 NG NG PG PG D16 D18 VDDT VSST coltrac_core
+xdut VDD 0 Y X X X Z IREF CTL1 CTL0 NG NG PG PG D16 D18 VDDT VSST VDDB VSSB coltrac_core
 
 * TAIL STRAP: three tail units and the mirror input, so IB is three quarters
 Vtail15 VSST 0 0
 Vtail17 VDD VDDT 0
+
+* BOOST STRAPS
+Vboostn VSSB 0 0
+Vboostp VDD VDDB 0
 
 * COLUMN CURRENT INTO X
 Ix 0 XI dc 0
@@ -22,7 +26,7 @@ Vxm XI X 0
 * of 200 mismatch samples), and the post step drops the first point of each.
 * Ix = -2 uA itself is not read.
 option reltol=1e-6
-save i(vxm) i(vzm) v(x) v(y) i(vdd) i(vtail15) i(vtail17)
+save i(vxm) i(vzm) v(x) v(y) i(vdd) i(vtail15) i(vtail17) i(vboostn) i(vboostp)
 dc Ix -2u 200u 2u
 let ib = 0.75 * i(vtail15)
 settype notype ib

@@ -4,7 +4,7 @@ Coltrac loop: Tian double injection at the three loop breaks and the XS diagnost
 .include $ROOT/spice/coltrac.spice
 .include $ROOT/benches/fixture.inc
 
-xdut VDD 0 Y X XS XL Z IREF CTL1 CTL0 NGA NG PGA PG D16 D18 VDD 0 coltrac_core
+xdut VDD 0 Y X XS XL Z IREF CTL1 CTL0 NGA NG PGA PG D16 D18 VDD 0 VDD 0 coltrac_core
 
 * COLUMN CURRENT INTO X
 Ix 0 XI dc {ix_ua*1u}

@@ -2,7 +2,7 @@ Coltrac startup: output stage after a 10 us supply ramp
 .param vy=1.6 code=1 ix_ua=0
 .include $ROOT/spice/coltrac.spice
 
-xdut VDD 0 Y X X X Z IREF CTL1 CTL0 NG NG PG PG D16 D18 VDDT VSST coltrac_core
+xdut VDD 0 Y X X X Z IREF CTL1 CTL0 NG NG PG PG D16 D18 VDDT VSST VDD 0 coltrac_core
 
 * TAIL STRAPS: three tail units and the mirror input each, so a tail is three quarters
 Vtail15 VSST 0 0

@@ -3,7 +3,7 @@ Coltrac supply: idle tail current at both ends of the supply range
 .include $ROOT/spice/coltrac.spice
 .include $ROOT/benches/fixture.inc
 
-xdut VDD 0 Y X X X Z IREF CTL1 CTL0 NG NG PG PG D16 D18 VDD VSST coltrac_core
+xdut VDD 0 Y X X X Z IREF CTL1 CTL0 NG NG PG PG D16 D18 VDD VSST VDD 0 coltrac_core
 
 * TAIL STRAP: three tail units and the mirror input, so IB is three quarters
 Vtail15 VSST 0 0

@@ -3,7 +3,7 @@ Coltrac tailstep: small current steps into D16 and D18, tail loops closed
 .include $ROOT/spice/coltrac.spice
 .include $ROOT/benches/fixture.inc
 
-xdut VDD 0 Y X X X Z IREF CTL1 CTL0 NG NG PG PG D16 D18 VDDT VSST coltrac_core
+xdut VDD 0 Y X X X Z IREF CTL1 CTL0 NG NG PG PG D16 D18 VDDT VSST VDD 0 coltrac_core
 
 * TAIL STRAPS: each carries its three tail units and the mirror input
 Vtail17 VDD VDDT 0

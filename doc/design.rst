@@ -21,8 +21,8 @@ Sizes
 
 - Input pair M1/M2 8u/8u at 4 uA each. The area is set by the Vx sigma budget, and the tail keeps only 0.19 V at Vy = 1.2 V and ss_3v0_m40c, so the pair cannot go to a lower gm/ID.
 - Input mirrors M6/M7 and M8/M9 run 8 uA branches into the cascode M10 (64u/0.5u).
-- Cascode boost: MPA and MNA pass 8 uA more through M10 alone. Both copy one local 2 uA reference (MPAR into the diode MNAR, MNB into the diode MPBR) at L = 16 um and low gm/ID, so that the two copies match to about 0.3 %. MPAC cascodes MPA from VBPC for channel-length matching.
-- Miller capacitor CC 34 um square from X into M10's source, and CG (25 um square) from G to VSS. CG sets the inner loop's crossover between the outer path's zero and M10's input pole.
+- Cascode boost: MPA and MNA pass 16 uA more through M10 alone, so that M10's input pole gm10/CC stays above the crossover that the small CG brings. Both copy one local reference (MPAR into the diode MNAR, MNB into the diode MPBR) at low gm/ID, the NMOS devices at L = 32 um for the Vx sigma, so that the two copies match to a few tenths of a percent. MPAC cascodes MPA from VBPC for channel-length matching.
+- Miller capacitor CC 30 um square from X into M10's source, and CG 10 um square from G to VSS. CG sets the X inductance (next section), and about 0.3 pF of G's load is parasitic (output-stage gates, shifters, drains), so CG is now the smaller part.
 - G clamps MCLP and MCLN (gated by VR) stay off in use and keep G within a threshold of VR at power-up.
 - Tails M15 and M17 are three units each of 48u/4u (NMOS) and 128u/4u (PMOS), with one more unit as the mirror input M16 or M18. Their sources lie on straps of their own (VSST, VDDT), which the top ties to the rails.
 - The compensation amplifiers run 10 uA tails, with loads at the tail unit's current density. The L and U filters are 200 rhigh squares with 3.8 pF, near 150 kHz.
@@ -72,6 +72,97 @@ The output stage and both compensation amplifiers are drawn by one Magic Tcl scr
 
 .. image:: plots/coltrac_comp_lower.png
 .. image:: plots/coltrac_comp_upper.png
+
+Large-signal path
+-----------------
+
+On a resistive column the conveyor stays exact (Iz follows -Ix), but X does not hold Vy, and the charge that the column fails to deliver is lost to the integrator.
+Two mechanisms add up: the Y-to-X loop integrates on G, so X is inductive below its crossover, and the output stage can deliver no more than its present tail current until the dynamic bias catches up.
+
+Hand estimate
+~~~~~~~~~~~~~
+
+Below the crossover Yx = gm_o (gm_in + s CC) / (s CG), an inductance L = CG / (gm_o gm_in) in parallel with a damping conductance.
+A column of resistance R_col that changes by dI then settles with the time constant L / R_col and loses dI L / R_col of charge, whatever the bit-line capacitance.
+The column bench's column is 1.78 to 2.23 kOhm at full scale (ff_3v6_m40c to ss_3v0_125c).
+With L from |Zx| at 1 MHz (ac bench, Ix = 0, Vy = 1.6 V, schematic input stage before this change) the floor is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - \|Zx\| at 1 MHz
+     - L
+     - R_col
+     - 0 to +FS
+     - +FS to -FS
+   * - tt_3v3_27c
+     - 340 Ohm
+     - 54 uH
+     - 1994 Ohm
+     - 2.7 %
+     - 5.4 %
+   * - ss_3v0_m40c
+     - 310 Ohm
+     - 49 uH
+     - 2166 Ohm
+     - 2.3 %
+     - 4.6 %
+   * - ss_3v0_125c
+     - 554 Ohm
+     - 88 uH
+     - 2230 Ohm
+     - 4.0 %
+     - 7.9 %
+   * - ff_3v6_m40c
+     - 237 Ohm
+     - 38 uH
+     - 1785 Ohm
+     - 2.1 %
+     - 4.2 %
+
+The 5 % row must also carry the large-signal loss, so we give the reversal floor at most 3 %, which asks for L of at most about 15 uH per kOhm of column, 33 uH at ss_3v0_125c.
+More gm_o means more idle tail current, which costs the rail three times over through the series path and the replica, and gm_o grows only with its square root.
+More gm_in costs twice its tail through the mirror branches, and a larger pair alone moves the outer zero past the crossover (a review trial lost the margin that way).
+The cheapest term is CG: it costs no current, and the crossover that it raises is paid for by 8 uA more through M10, which keeps M10's input pole above the crossover.
+The rail current at Ix = 0 rises from 179 to 187 uA (idle bench, schematic input stage, before the boost).
+
+Boost arrangements
+~~~~~~~~~~~~~~~~~~
+
+We compared the two arrangements of the plan by hand before sizing.
+
+- Series boost: CMOS pairs driven from G in parallel with the series path from D18 to D16. Any boost current passes both M18 and M16, so I15 = I17 holds at DC even if it leaks, and the tails grow by three times the boost. They follow through the compensation amplifiers and the Miller capacitors across M16 and M18, in roughly 0.1 to 0.3 us. Between D18 (about 2.5 V) and D16 (0.7 to 1.0 V at full scale) a pair driven straight from G leaves its PMOS in triode at ss_3v0_m40c, which is why the dynamic bias needs its level shifters. Its edge is two gate-source drops in series, about 2 nUT per e-fold, so 1 uA to 100 uA takes about 0.4 V at 125 C, more than the window between G's static excursion and 0.5 V.
+- Tail boost: a detector for each direction of G, mirrored straight onto L and U. It acts in tens of nanoseconds, through the detector, one or two mirror poles near 100 MHz and the FVF that holds the detector's source. Its edge is one gate-source drop, nUT per e-fold, so 1 uA to 200 uA takes about 0.24 V at 125 C. Its cost is matching, because while it conducts the difference of its two copies enters Iz + Ix. At 1 uA of leak and a few percent of copy mismatch that is tens of nA, and during a change only the charge of the mismatch counts.
+
+We chose the tail boost, because only it acts within the first 100 ns and only its edge fits between 0.23 V and 0.5 V at 125 C.
+
+The boost leaf
+~~~~~~~~~~~~~~
+
+coltrac_boost has two mirrored halves.
+For G above VR the detector MDA (NMOS, gate on G) has its source on S0A, which a flipped voltage follower holds at VR less the gate-source voltage of MDA's replica MF1A, plus 1 uA across the rppd ROA (333 kOhm).
+MDA therefore stays off until G passes VR by that offset, and its edge tracks the NMOS threshold over process and temperature.
+RDA degenerates MDA so that the boost's transconductance stays near the output stage's own.
+MDA's current is copied five times onto U (MPUA) and, through the 1:1 turn MPXA into MNXA, five times onto L (MNLA).
+The half for G below VR is the PMOS mirror image, with a longer offset resistor (437 kOhm) because the PMOS detector's edge came earlier.
+The output devices' sources sit on VDDB and VSSB, which the top ties to the rails, so the convey bench reads the boost current there.
+The replicas, offsets and followers take 8 uA at idle, and the boost adds two small gates (10u/0.5u and 20u/0.5u) to G.
+
+Each FVF has a 0.2 pF capacitor on its high-impedance node (CFA, CFB) as its dominant pole and a 20 um capacitor across its offset resistor (COA, COB), so that the loop sees S0A and S0B directly at high frequency.
+Without them the boost rang during a reversal (doc/failures.rst).
+CFA and CFB also limit how fast the followers can take the detector current, which delays the boost by about 40 ns at ss_3v0_125c.
+
+The boost is off at every small-signal bench's operating point.
+The row boost_loop_phase_margin reads the Y-to-X loop where the boost carries 100 uA, half its full current.
+The dynamic bias holds G inside its static range up to far beyond full scale, so that point lies at a column current of 0.7 to 1.5 mA, which the boostloop bench finds by a DC sweep for each polarity.
+
+Operating point with the boost
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the boost in, ngspice's direct solve at Ix = ±200 uA lands on the working state at every corner and Vy = 1.2 and 2.0 V, without the transient fallback, except at ss_3v0_m40c and +200 uA, where gmin and source stepping still fail and the transient start finds the working state (a working deck with a plain operating point, not kept).
+A tail that is off leaves G at a rail, where the boost conducts fully, so the dead state of the landed circuit is gone.
+The ac, loop and supply benches keep their transient start, because one corner still needs it and the start costs little.
 
 Start-up
 --------

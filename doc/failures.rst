@@ -188,3 +188,40 @@ Model bench
 - Second symptom: the committed curve of Iz + Ix against Ix (doc/plots) showed a 1.1 uA spike at Ix = 0, which no row read.
 - Cause: the plot script joined the convey bench's half sweeps with their first points, the fresh operating points that the convey bench's post step drops (Solver error in the Iz operating point).
 - Fix: the plot script drops the same points, and the model bench does too.
+
+Boost rang during a reversal
+----------------------------
+
+- Symptom: the first boost (detectors with their flipped voltage followers biased at 0.5 uA, 20u/1u and 40u/1u detectors) on a working column deck at tt_3v3_27c cut the charge error of 0 to +FS from 17 to 2.3 %, but during the +FS to -FS reversal Iz and X swung at about 7 to 10 MHz for the whole handover of the dynamic bias, X between -190 and +370 mV.
+- Cause: the follower's output could be pulled down by only 0.5 uA, so MF2 stayed on after each burst of detector current, and the follower's loop ran through the offset resistor, whose node pole near 10 MHz left S0 high-ohmic at the loop's own frequency. The boost then arrived late and in bursts.
+- Fix: 1 uA in the level-shift followers, a smaller MF2, and COA and COB across the offset resistors. The reversal then settled without ringing and its charge error fell to 5.5 % (the same working deck).
+
+Follower loop ringing at idle
+-----------------------------
+
+- Symptom: with COA and COB in place, the step bench at tt_3v3_27c showed 0.8 uA spikes in Iz every 34 ns at a steady +200 uA, and a transient of the boost alone showed F2A moving by 0.12 V with G held at VR.
+- Cause: the flipped voltage follower had two poles near 30 MHz, at FA (0.5 uA bias) and at S0A, and rang by itself.
+- Fix: 1 uA bias at FA and FB and a 0.2 pF capacitor there (CFA, CFB) as the dominant pole. The spikes are gone at all four corners. The capacitor slows the follower, which delays the boost by about 50 ns at ss_3v0_125c (next entry).
+
+Boost copies unequal
+--------------------
+
+- Symptom: in the first DC sweeps of the boost alone, the G-below-VR half put 20 to 55 % more current onto U than onto L at 0.5 to 0.6 V of excursion.
+- Cause: channel-length modulation in 0.5 um mirrors, whose drains sit at different voltages in the two copies.
+- Fix: L = 1 um in every mirror of the boost. The copies now differ by 2 to 20 % at 100 uA, which enters Iz only while the boost conducts.
+
+X inductance against the loop margin
+------------------------------------
+
+- Symptom: the X inductance, 38 to 88 uH over the corners, alone costs 4.2 to 7.9 % of full-scale charge in a reversal on the column bench.
+- Attempts, each an ac and loop run of a working deck on hand-edited copies of the input stage's netlist at the four corners:
+
+  1. CG removed (CC 34 um, cascode boost 8 uA): \|Zx\| at 1 MHz of 69 to 138 Ohm, but 42 to 56 deg of margin with crossovers of 35 to 75 MHz, above M10's input pole and the output stage's poles.
+  2. CG 16 um: 138 to 307 Ohm, 56.4 deg at ss_3v0_125c and -200 uA (crossover 27 MHz), still above the goal.
+  3. CG 16 um with CC 27 um: the crossover fell to 10 to 21 MHz while the outer zero rose towards it, and the current gain peaked by 4.1 to 6.2 dB at Ix = 0.
+  4. CG 12 um, CC 34 um, 8 uA through M10: 108 to 233 Ohm, 51.0 deg at ss_3v0_125c and -200 uA, with M10's pole too close to the crossover.
+  5. CG 12 um, CC 34 um, 16 uA through M10: 57.4 deg, CC now too large for the higher crossover.
+  6. CG 11 um, CC 32 um, 16 uA: every case met with 57.8 deg at least.
+  7. CG 10 um, CC 30 um, 16 uA from the old 2u/16u reference: every loop case met, but the Vx sigma read 2.86 mV over 30 samples against the 2.5 mV design target, from the mismatch of the two 16 uA copies.
+
+- Fix: CG 10 um, CC 30 um, 16 uA through M10 from a reference whose NMOS devices are 4u/32u. \|Zx\| at 1 MHz (Ix = 0, Vy = 1.6 V) reads 93 to 200 Ohm, the margin at least 60.1 deg, the peaking 0.86 to 2.76 dB (lower in every case), the Vx sigma 2.40 mV and the rail current 187 uA at tt_3v3_27c (schematic runs of the ac, loop, offset and idle benches, before the boost). The systematic \|Vx - Vy\| at the ac and loop benches' operating points rose from 0.64 to 0.91 mV at ss_3v0_125c, against a 10 mV row.

@@ -15,6 +15,7 @@ set iz {}
 set vxy {}
 set idd {}
 set ib {}
+set boost {}
 set first 1
 foreach plot $plots {
     if {[raw::vector $plot i(vxm)] eq "" || [llength [raw::vector $plot i(vxm)]] <= $first} {
@@ -22,12 +23,14 @@ foreach plot $plots {
     }
     foreach a [lrange [raw::vector $plot i(vxm)] $first end] z [lrange [raw::vector $plot i(vzm)] $first end] \
             x [lrange [raw::vector $plot v(x)] $first end] y [lrange [raw::vector $plot v(y)] $first end] \
-            d [lrange [raw::vector $plot i(vdd)] $first end] b [lrange [raw::vector $plot ib] $first end] {
+            d [lrange [raw::vector $plot i(vdd)] $first end] b [lrange [raw::vector $plot ib] $first end] \
+            n [lrange [raw::vector $plot i(vboostn)] $first end] p [lrange [raw::vector $plot i(vboostp)] $first end] {
         lappend ix $a
         lappend iz $z
         lappend vxy [expr {$x - $y}]
         lappend idd [expr {-$d}]
         lappend ib $b
+        lappend boost $n $p
     }
 }
 set order [lsort -real -indices $ix]
@@ -45,3 +48,4 @@ puts [format "rx_ohm = %.3f" $rx]
 puts [format "ib_0_ua = %.2f" [expr {1e6 * [lindex $ib [lsearch -real -sorted -bisect $ix 0.0]]}]]
 puts [format "ib_neg_ua = %.2f" [expr {1e6 * [lindex $ib 0]}]]
 puts [format "ib_pos_ua = %.2f" [expr {1e6 * [lindex $ib end]}]]
+puts [format "boost_ua = %.4f" [expr {1e6 * [measure::worst_abs $boost]}]]

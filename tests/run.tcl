@@ -414,6 +414,54 @@ test settle-1.4 {a signal outside the band at the end is an error} -body {
     measure::settle_time $times $values 1.0 0.0001 1e-6
 } -returnCodes error -match glob -result {*outside*at the end of the record}
 
+# CHARGE
+# A grid that stretches and shrinks, with both window ends between its points.
+proc uneven_grid {stop count} {
+    set times {}
+    set t 0.0
+    set k 0
+    while {$t < $stop} {
+        lappend times $t
+        set t [expr {$t + $stop / $count * (1.0 + 0.6 * sin(1.3 * $k))}]
+        incr k
+    }
+    lappend times $stop
+}
+
+test integral-1.1 {a broken line is integrated exactly between off-grid ends} -body {
+    set times [lsort -real -unique [concat [uneven_grid 10.0 37] 4.0]]
+    set values [lmap t $times {expr {$t < 4.0 ? 2.0 * $t : 8.0 - 3.0 * ($t - 4.0)}}]
+    concat \
+        [absolute_off rising [measure::integral $times $values 0.37 3.11] [expr {3.11 ** 2 - 0.37 ** 2}] 1e-12] \
+        [absolute_off across [measure::integral $times $values 2.5 6.2] [expr {16.0 - 6.25 + 8.0 * 2.2 - 1.5 * 2.2 ** 2}] 1e-12]
+} -result {}
+
+test integral-1.2 {an exponential on an uneven grid} -body {
+    set times [uneven_grid 5e-6 4000]
+    set values [lmap t $times {expr {200e-6 * exp(-$t / 0.3e-6)}}]
+    relative_off charge [measure::integral $times $values 0.5e-6 1.5e-6] \
+        [expr {200e-6 * 0.3e-6 * (exp(-0.5 / 0.3) - exp(-1.5 / 0.3))}] 1e-5
+} -result {}
+
+test integral-1.3 {a window outside the record or empty is an error} -body {
+    list [catch {measure::integral {0 1 2} {0 1 2} 0.5 2.5}] [catch {measure::integral {0 1 2} {0 1 2} -1 1}] \
+        [catch {measure::integral {0 1 2} {0 1 2} 1.5 1.5}]
+} -result {1 1 1}
+
+# INTERPOLATION ON A LOG GRID
+# Real and imaginary parts straight in log f, so any point between the grid's is exact.
+test complex-1.1 {complex_at interpolates in log f and takes grid points as they are} -body {
+    set freqs [lmap k {0 1 2 3 4 5} {expr {1e5 * 10 ** ($k * 0.45)}}]
+    set values [lmap f $freqs {list [expr {3.0 + 2.0 * log10($f)}] [expr {-1.0 * log10($f)}]}]
+    lmap f [list 1e6 1e5 [lindex $freqs 3]] {
+        lmap part [measure::complex_at $freqs $values $f] {format %.9f $part}
+    }
+} -result {{15.000000000 -6.000000000} {13.000000000 -5.000000000} {15.700000000 -6.350000000}}
+
+test complex-1.2 {a frequency outside the sweep is an error} -body {
+    measure::complex_at {1e5 1e6} {{1 0} {2 0}} 2e6
+} -returnCodes error -match glob -result {*outside the sweep*}
+
 # EMPTY AND MISMATCHED INPUT
 test input-1.1 {every figure routine rejects empty lists} -body {
     set calls {
@@ -428,6 +476,8 @@ test input-1.1 {every figure routine rejects empty lists} -body {
         {measure::phase_margin {} {}}
         {measure::thd_pct {} {} 1e5 5}
         {measure::settle_time {} {} 1.0 0.01 0.0}
+        {measure::integral {} {} 0.0 1.0}
+        {measure::complex_at {} {} 1e6}
     }
     lmap call $calls {
         if {[catch $call]} continue
@@ -444,6 +494,8 @@ test input-1.2 {mismatched lengths are errors} -body {
         {measure::tian_loop_gain {{1 0}} {{1 0}} {{1 0} {1 0}} {{1 0}}}
         {measure::phase_margin {1 10} {{10 0}}}
         {measure::settle_time {0 1 2} {0 1} 1.0 0.01 0.0}
+        {measure::integral {0 1 2} {0 1} 0.0 1.0}
+        {measure::complex_at {1e5 1e6 1e7} {{1 0} {2 0}} 1e6}
     }
     lmap call $calls {
         if {[catch $call]} continue
@@ -508,10 +560,16 @@ proc figures_off {figures expected tolerance} {
 }
 
 # Iz = -0.99 Ix + 0.5 uA, r_x = 2 Ohm and IB = 65 uA + 1.2 |Ix|, in two half sweeps.
-test post-1.1 {convey reads gain error, offset, r_x and IB} -body {
+test post-1.1 {convey reads gain error, offset, r_x, IB and the boost current} -body {
     set figures [post_figures convey.tcl post_convey.cir]
     figures_off $figures {error_ua 2.5 gain_error_pct 1.0 residual_ua 0.0 rx_ohm 2.0
-        ib_0_ua 65.0 ib_neg_ua 305.0 ib_pos_ua 305.0} 0.002
+        ib_0_ua 65.0 ib_neg_ua 305.0 ib_pos_ua 305.0 boost_ua 0.8} 0.002
+} -result {}
+
+# The larger boost current in the other strap and at the other end of the sweep
+test post-1.1b {convey picks the larger boost current in either strap} -body {
+    set figures [post_figures convey.tcl post_convey_swap.cir]
+    figures_off $figures {boost_ua 0.8} 0.002
 } -result {}
 
 # Iz/Ix = -1/(1 + jf/10 MHz): |1 + Iz/Ix| is 1/sqrt(2) at 10 MHz and 0.0995 at 1 MHz.
@@ -521,6 +579,12 @@ test post-1.2 {ac reads a one-pole current gain} -body {
         [relative_off bw_mhz [dict get $figures bw_mhz] 10.0 0.005]
 } -result {{} {}}
 
+# Zx = 30 Ohm + j 2 pi 1 MHz 40 uH at 1 MHz.
+test post-1.2.1 {ac reads the X impedance and its inductance} -body {
+    set figures [post_figures ac.tcl post_ac.cir]
+    figures_off $figures [dict create zx_ohm [expr {hypot(30.0, 2.0 * $pi * 40.0)}] l_uh 40.0] 0.01
+} -result {}
+
 # Each probe's copy has its own load at the break, so a swapped probe reads another margin.
 test post-1.3 {loop reads the closed-form margin at each of the four probes} -body {
     set figures [post_figures loop.tcl post_loop.cir]
@@ -529,6 +593,18 @@ test post-1.3 {loop reads the closed-form margin at each of the four probes} -bo
         dict set expected $name [lindex [loop_closed_form $load] 0]
     }
     figures_off $figures $expected 1.0
+} -result {}
+
+# The smaller margin of the two polarities, with the larger load at either one
+test post-1.3b {boostloop reads both polarities and the smaller margin in either order} -body {
+    set first [post_figures boostloop.tcl post_boostloop.cir]
+    set second [post_figures boostloop.tcl post_boostloop_swap.cir]
+    set small [lindex [loop_closed_form 30e-12] 0]
+    set large [lindex [loop_closed_form 120e-12] 0]
+    set worst [expr {min($small, $large)}]
+    concat [figures_off $first [dict create pos_pm_deg $small neg_pm_deg $large pm_deg $worst] 1.0] \
+        [figures_off $second [dict create pos_pm_deg $large neg_pm_deg $small pm_deg $worst] 1.0] \
+        [expr {abs($small - $large) > 5.0 ? {} : "loads too alike"}]
 } -result {}
 
 # tau ln 100 after the ramp: 2.303 us for 0.5 us and 1.382 us for 0.3 us.
@@ -568,20 +644,100 @@ test post-1.9 {tailstep reads overshoot and undershoot} -body {
         upper_step_ua 0.6 upper_overshoot_pct 38.67 upper_undershoot_pct 14.23} 0.5
 } -result {}
 
+# COLUMN AND OVERRANGE
+# Each change leaves di (tau - 2 ns) of charge short, less what falls outside the window.
+# The swapped case adds 1 uA of static error on Z throughout.
+proc tail_charge {tails offset from to} {
+    set charge [expr {$offset * ($to - $from)}]
+    foreach {t0 di tau} $tails {
+        if {$to <= $t0} {
+            continue
+        }
+        set start [expr {max($from, $t0) - $t0}]
+        set stop [expr {$to - $t0}]
+        foreach time [list $tau 2e-9] sign {1.0 -1.0} {
+            set charge [expr {$charge + $sign * $di * $time * (exp(-$start / $time) - exp(-$stop / $time))}]
+        }
+    }
+    return $charge
+}
+
+proc column_expected {tails offset excursions drive inductance resistance} {
+    set expected [dict create]
+    set worst [dict create charge 0.0 early 0.0 excursion 0.0 static 0.0]
+    foreach name {rise reverse return} from {1e-6 4e-6 7e-6} dv $excursions {
+        set charge [expr {100.0 * abs([tail_charge $tails $offset $from [expr {$from + 1e-6}]]) / 200e-12}]
+        set early [expr {100.0 * abs([tail_charge $tails $offset $from [expr {$from + 0.2e-6}]]) / 40e-12}]
+        set excursion [expr {1e3 * abs($dv)}]
+        set static [expr {100.0 * abs([tail_charge $tails $offset [expr {$from + 2.8e-6}] [expr {$from + 3e-6}]] / 0.2e-6) / 200e-6}]
+        dict set expected charge_error_${name}_pct $charge
+        dict set expected charge_error_200ns_${name}_pct $early
+        dict set expected x_excursion_${name}_mv $excursion
+        foreach key {charge early excursion static} {
+            dict set worst $key [expr {max([dict get $worst $key], [set $key])}]
+        }
+    }
+    dict set expected charge_error_pct [dict get $worst charge]
+    dict set expected charge_error_200ns_pct [dict get $worst early]
+    dict set expected x_excursion_mv [dict get $worst excursion]
+    dict set expected static_error_pct [dict get $worst static]
+    dict set expected small_step_error_pct [expr {100.0 * abs([tail_charge $tails $offset 10e-6 11e-6]) / 20e-12}]
+    dict set expected small_step_static_pct [expr {100.0 * abs([tail_charge $tails $offset 12.8e-6 13e-6] / 0.2e-6) / 20e-6}]
+    dict set expected small_step_ua 20.0
+    dict set expected column_ohm [expr {$drive / 20e-6}]
+    dict set expected small_step_floor_pct [expr {100.0 * $inductance / ($drive / 20e-6) / 1e-6}]
+    dict set expected zx_ohm [expr {hypot($resistance, 2.0 * acos(-1.0) * 1e6 * $inductance)}]
+    dict set expected l_uh [expr {1e6 * $inductance}]
+    return $expected
+}
+
+# The rise is worst over 1 us and over 200 ns, and the small step's larger X bump is
+# not counted among the full-scale changes.
+test post-1.10 {column reads the charge short of the ideal column after each change} -body {
+    set figures [post_figures column.tcl post_column.cir]
+    set expected [column_expected {1e-6 200e-6 0.3e-6 4e-6 -400e-6 0.05e-6 7e-6 200e-6 0.05e-6
+        10e-6 20e-6 0.04e-6} 0.0 {0.15 -0.08 0.03} 0.04 50e-6 10.0]
+    list [figures_off $figures $expected 0.01] [dict get $figures charge_error_pct] \
+        [format %.3f [dict get $figures x_excursion_mv]]
+} -result {{} 28.729 150.000}
+
+# The return is worst over 1 us and the reversal over 200 ns. The static 1 uA stays in.
+test post-1.11 {column picks the worst change in either order and keeps the static error} -body {
+    set figures [post_figures column.tcl post_column_swap.cir]
+    set expected [column_expected {1e-6 200e-6 0.1e-6 4e-6 -400e-6 0.15e-6 7e-6 200e-6 0.4e-6
+        10e-6 20e-6 0.08e-6} 1e-6 {0.04 -0.09 0.12} 0.05 80e-6 20.0]
+    list [figures_off $figures $expected 0.01] [dict get $figures charge_error_pct] \
+        [format %.3f [dict get $figures x_excursion_mv]] [dict get $figures small_step_static_pct]
+} -result {{} 37.016 120.000 5.0004}
+
+# tau ln(|error| / 1 uA) after each fall-back; the 100 uA while over range does not count.
+test post-1.12 {overrange times the slower recovery in either order} -body {
+    set first [post_figures overrange.tcl post_overrange.cir]
+    set second [post_figures overrange.tcl post_overrange_swap.cir]
+    concat \
+        [figures_off $first [dict create recovery_pos_us [expr {0.3 * log(20.0)}] \
+            recovery_neg_us [expr {0.2 * log(10.0)}] recovery_us [expr {0.3 * log(20.0)}] \
+            x_excursion_pos_mv 300.0 x_excursion_neg_mv 200.0] 0.002] \
+        [figures_off $second [dict create recovery_pos_us [expr {0.1 * log(20.0)}] \
+            recovery_neg_us [expr {0.25 * log(40.0)}] recovery_us [expr {0.25 * log(40.0)}] \
+            x_excursion_pos_mv 150.0 x_excursion_neg_mv 250.0] 0.002]
+} -result {}
+
 set post_steps {convey.tcl convey.raw ac.tcl ac.raw loop.tcl loop.raw startup.tcl startup.raw
-    thd.tcl thd.raw step.tcl step.raw tailstep.tcl tailstep.raw}
+    thd.tcl thd.raw step.tcl step.raw tailstep.tcl tailstep.raw column.tcl column.raw
+    overrange.tcl overrange.raw boostloop.tcl boostloop.raw}
 
 test post-2.1 {every post step refuses an empty raw file} -body {
     lmap {script rawname} $post_steps {
         post_refuses $script $rawname empty.txt
     }
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1}
 
 test post-2.2 {every post step refuses a garbled raw file} -body {
     lmap {script rawname} $post_steps {
         post_refuses $script $rawname non_numeric.txt
     }
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1}
 
 # OWN RULE CHECK
 source [file join $root scripts gds_layers.tcl]
