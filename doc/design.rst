@@ -146,6 +146,7 @@ MDA therefore stays off until G passes VR by that offset, and its edge tracks th
 RDA degenerates MDA so that the boost's transconductance stays near the output stage's own.
 MDA's current is copied five times onto U (MPUA) and, through the 1:1 turn MPXA into MNXA, five times onto L (MNLA).
 The half for G below VR is the PMOS mirror image, with a longer offset resistor (437 kOhm) because the PMOS detector's edge came earlier.
+MNKA and MPKB keep about 10 nA in the diodes, so that no diode node floats in a DC solve. The output straps carry 0.05 to 0.5 uA at full scale with them (convey bench).
 The output devices' sources sit on VDDB and VSSB, which the top ties to the rails, so the convey bench reads the boost current there.
 The replicas, offsets and followers take 8 uA at idle, and the boost adds two small gates (10u/0.5u and 20u/0.5u) to G.
 

@@ -225,3 +225,31 @@ X inductance against the loop margin
   7. CG 10 um, CC 30 um, 16 uA from the old 2u/16u reference: every loop case met, but the Vx sigma read 2.86 mV over 30 samples against the 2.5 mV design target, from the mismatch of the two 16 uA copies.
 
 - Fix: CG 10 um, CC 30 um, 16 uA through M10 from a reference whose NMOS devices are 4u/32u. \|Zx\| at 1 MHz (Ix = 0, Vy = 1.6 V) reads 93 to 200 Ohm, the margin at least 60.1 deg, the peaking 0.86 to 2.76 dB (lower in every case), the Vx sigma 2.40 mV and the rail current 187 uA at tt_3v3_27c (schematic runs of the ac, loop, offset and idle benches, before the boost). The systematic \|Vx - Vy\| at the ac and loop benches' operating points rose from 0.64 to 0.91 mV at ss_3v0_125c, against a 10 mV row.
+
+Column charge error at ss_3v0_125c
+----------------------------------
+
+- Symptom: the column bench misses 5 % at ss_3v0_125c, where the reversal loses 5.9 % and the rise 5.0 % of full-scale charge, while the other corners read 4.1 to 4.3 %.
+- Cause: at 125 C the boost's edge is softest (about 35 uA at 0.5 V of excursion) and L is largest (34 uH, a 3.1 % floor for the reversal). The follower behind each detector must slew 0.2 pF before it can take the detector current, so the boost arrives about 50 ns after the change, and the integrator loses the idle tail's shortfall meanwhile.
+- Attempts, each the column bench (and the boostloop bench where named) on working decks with the drawn cells extracted:
+
+  1. The boost alone, input stage as landed: 5.5 to 5.7 % at three corners and 8.7 % at ss_3v0_125c, nearly all of it the X inductance's floor.
+  2. The boost with the lower-inductance input stage: 4.1 to 4.3 % and 5.9 % at ss_3v0_125c.
+  3. CFA and CFB at 6 um square, so that the followers slew three times faster: 5.6 % at ss_3v0_125c, but the boost loop fell to 41.0 deg at ss_3v0_125c and 43.2 deg at ss_3v0_m40c.
+  4. As 3, with the detectors' degeneration halved for a steeper edge: 5.5 %, and the boost loop fell to 30.8 deg.
+
+- Decision: we keep 0.2 pF followers and raise MDA's degeneration to 4.7 kOhm for margin (46.6 deg at ss_3v0_m40c). The row stays open at ss_3v0_125c with its best figure. A follower biased from a class-AB source, or a lower L at that corner, are the next candidates.
+
+Step bench with the boost
+-------------------------
+
+- Symptom: the step bench's ideal 200 uA source still drives X by 0.77 to 1.40 V, and Iz settles in 0.70 to 0.92 us at three corners but 1.28 us at ss_3v0_125c.
+- Cause: an ideal current source has no resistance to slow it, so X slews at 40 V/us until the boost delivers, and even a loop crossing at 50 MHz would let X move by 130 mV. At ss_3v0_125c the boost's softer edge and the slower dynamic bias leave Iz outside 1 % for longer.
+- Fix: none beyond the boost. step_x_excursion is out of reach with its three attempts in the row, and step_settling stays open at ss_3v0_125c.
+
+Convey point lost to floating boost diodes
+------------------------------------------
+
+- Symptom: the first whole run with the boost read 0.73 uA of error and residual at ss_3v0_m40c and Vy = 1.6 V (0.14 uA before), all of it at the single point Ix = -76 uA, and the convey bench's operating points needed ngspice's transient fallback at that corner.
+- Cause: with G inside its static range the boost's diodes (DA, NXA, DB, NXB) carry only leakage when cold, so their voltages are ill-conditioned and one sweep point stopped short of convergence.
+- Fix: keep-alive devices of about 10 nA (MNKA from VBN into DA, MPKB from VBP into DB), which the 1:1 turns carry on to NXA and NXB. The same convey runs then read 0.056 uA at ss_3v0_m40c with no fallback, and the boost's static current rose to at most 0.53 uA (ss_3v0_125c, Vy = 2.0 V), against 1 uA.

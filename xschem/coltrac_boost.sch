@@ -177,6 +177,19 @@ C {lab_pin.sym} 1980 -1210 0 1 {name=l51 lab=DA}
 C {lab_pin.sym} 1980 -1270 0 1 {name=l52 lab=VDD}
 C {lab_pin.sym} 1940 -1240 0 0 {name=l53 lab=DA}
 C {lab_pin.sym} 1980 -1240 0 1 {name=l54 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1960 -1100 0 0 {name=MNKA
+l=40u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1980 -1130 0 1 {name=l55 lab=DA}
+C {lab_pin.sym} 1980 -1070 0 1 {name=l56 lab=VSS}
+C {lab_pin.sym} 1940 -1100 0 0 {name=l57 lab=VBN}
+C {lab_pin.sym} 1980 -1100 0 1 {name=l58 lab=VSS}
+T {keep-alive of about 10 nA, so that DA and NXA never float in a DC solve} 2020 -1110 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -1240 0 0 {name=MPUA
 l=1u
 w=100u
@@ -185,10 +198,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2220 -1210 0 1 {name=l55 lab=U}
-C {lab_pin.sym} 2220 -1270 0 1 {name=l56 lab=VDDB}
-C {lab_pin.sym} 2180 -1240 0 0 {name=l57 lab=DA}
-C {lab_pin.sym} 2220 -1240 0 1 {name=l58 lab=VDD}
+C {lab_pin.sym} 2220 -1210 0 1 {name=l59 lab=U}
+C {lab_pin.sym} 2220 -1270 0 1 {name=l60 lab=VDDB}
+C {lab_pin.sym} 2180 -1240 0 0 {name=l61 lab=DA}
+C {lab_pin.sym} 2220 -1240 0 1 {name=l62 lab=VDD}
 T {x5 onto U, L = 1u against channel-length mismatch} 2260 -1250 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2440 -1240 0 0 {name=MPXA
 l=1u
@@ -198,10 +211,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2460 -1210 0 1 {name=l59 lab=NXA}
-C {lab_pin.sym} 2460 -1270 0 1 {name=l60 lab=VDD}
-C {lab_pin.sym} 2420 -1240 0 0 {name=l61 lab=DA}
-C {lab_pin.sym} 2460 -1240 0 1 {name=l62 lab=VDD}
+C {lab_pin.sym} 2460 -1210 0 1 {name=l63 lab=NXA}
+C {lab_pin.sym} 2460 -1270 0 1 {name=l64 lab=VDD}
+C {lab_pin.sym} 2420 -1240 0 0 {name=l65 lab=DA}
+C {lab_pin.sym} 2460 -1240 0 1 {name=l66 lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2440 -1060 0 0 {name=MNXA
 l=1u
 w=8u
@@ -210,10 +223,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2460 -1090 0 1 {name=l63 lab=NXA}
-C {lab_pin.sym} 2460 -1030 0 1 {name=l64 lab=VSS}
-C {lab_pin.sym} 2420 -1060 0 0 {name=l65 lab=NXA}
-C {lab_pin.sym} 2460 -1060 0 1 {name=l66 lab=VSS}
+C {lab_pin.sym} 2460 -1090 0 1 {name=l67 lab=NXA}
+C {lab_pin.sym} 2460 -1030 0 1 {name=l68 lab=VSS}
+C {lab_pin.sym} 2420 -1060 0 0 {name=l69 lab=NXA}
+C {lab_pin.sym} 2460 -1060 0 1 {name=l70 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2680 -1060 0 0 {name=MNLA
 l=1u
 w=40u
@@ -222,10 +235,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2700 -1090 0 1 {name=l67 lab=L}
-C {lab_pin.sym} 2700 -1030 0 1 {name=l68 lab=VSSB}
-C {lab_pin.sym} 2660 -1060 0 0 {name=l69 lab=NXA}
-C {lab_pin.sym} 2700 -1060 0 1 {name=l70 lab=VSS}
+C {lab_pin.sym} 2700 -1090 0 1 {name=l71 lab=L}
+C {lab_pin.sym} 2700 -1030 0 1 {name=l72 lab=VSSB}
+C {lab_pin.sym} 2660 -1060 0 0 {name=l73 lab=NXA}
+C {lab_pin.sym} 2700 -1060 0 1 {name=l74 lab=VSS}
 T {x5 onto L} 2740 -1070 0 0 0.25 0.25 {}
 T {G BELOW VR} 200 -820 0 0 0.4 0.4 {}
 T {The PMOS mirror image of the side above, with its replica, offset and FVF referred to VDD} 200 -785 0 0 0.25 0.25 {}
@@ -237,10 +250,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 -550 0 1 {name=l71 lab=FB}
-C {lab_pin.sym} 260 -490 0 1 {name=l72 lab=VSS}
-C {lab_pin.sym} 220 -520 0 0 {name=l73 lab=VBN}
-C {lab_pin.sym} 260 -520 0 1 {name=l74 lab=VSS}
+C {lab_pin.sym} 260 -550 0 1 {name=l75 lab=FB}
+C {lab_pin.sym} 260 -490 0 1 {name=l76 lab=VSS}
+C {lab_pin.sym} 220 -520 0 0 {name=l77 lab=VBN}
+C {lab_pin.sym} 260 -520 0 1 {name=l78 lab=VSS}
 T {FVF bias, 1 uA} 300 -530 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 -660 0 0 {name=MF1B
 l=0.5u
@@ -250,10 +263,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 260 -630 0 1 {name=l75 lab=FB}
-C {lab_pin.sym} 260 -690 0 1 {name=l76 lab=S1B}
-C {lab_pin.sym} 220 -660 0 0 {name=l77 lab=VR}
-C {lab_pin.sym} 260 -660 0 1 {name=l78 lab=S1B}
+C {lab_pin.sym} 260 -630 0 1 {name=l79 lab=FB}
+C {lab_pin.sym} 260 -690 0 1 {name=l80 lab=S1B}
+C {lab_pin.sym} 220 -660 0 0 {name=l81 lab=VR}
+C {lab_pin.sym} 260 -660 0 1 {name=l82 lab=S1B}
 T {MDB at a quarter width, body at its source as MDB's} 300 -670 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 -520 0 0 {name=MSFB
 l=1u
@@ -263,10 +276,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 580 -490 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 580 -550 0 1 {name=l80 lab=F2B}
-C {lab_pin.sym} 540 -520 0 0 {name=l81 lab=FB}
-C {lab_pin.sym} 580 -520 0 1 {name=l82 lab=F2B}
+C {lab_pin.sym} 580 -490 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 580 -550 0 1 {name=l84 lab=F2B}
+C {lab_pin.sym} 540 -520 0 0 {name=l85 lab=FB}
+C {lab_pin.sym} 580 -520 0 1 {name=l86 lab=F2B}
 T {level shift, keeps MF1B saturated} 620 -530 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 -660 0 0 {name=MPSFB
 l=4u
@@ -276,10 +289,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 580 -630 0 1 {name=l83 lab=F2B}
-C {lab_pin.sym} 580 -690 0 1 {name=l84 lab=VDD}
-C {lab_pin.sym} 540 -660 0 0 {name=l85 lab=VBP}
-C {lab_pin.sym} 580 -660 0 1 {name=l86 lab=VDD}
+C {lab_pin.sym} 580 -630 0 1 {name=l87 lab=F2B}
+C {lab_pin.sym} 580 -690 0 1 {name=l88 lab=VDD}
+C {lab_pin.sym} 540 -660 0 0 {name=l89 lab=VBP}
+C {lab_pin.sym} 580 -660 0 1 {name=l90 lab=VDD}
 T {1 uA} 620 -670 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 880 -660 0 0 {name=MF2B
 l=0.5u
@@ -289,10 +302,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 900 -630 0 1 {name=l87 lab=S0B}
-C {lab_pin.sym} 900 -690 0 1 {name=l88 lab=VDD}
-C {lab_pin.sym} 860 -660 0 0 {name=l89 lab=F2B}
-C {lab_pin.sym} 900 -660 0 1 {name=l90 lab=VDD}
+C {lab_pin.sym} 900 -630 0 1 {name=l91 lab=S0B}
+C {lab_pin.sym} 900 -690 0 1 {name=l92 lab=VDD}
+C {lab_pin.sym} 860 -660 0 0 {name=l93 lab=F2B}
+C {lab_pin.sym} 900 -660 0 1 {name=l94 lab=VDD}
 T {sources the detector current} 940 -670 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 -520 0 0 {name=MNOB
 l=4u
@@ -302,10 +315,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 900 -550 0 1 {name=l91 lab=S0B}
-C {lab_pin.sym} 900 -490 0 1 {name=l92 lab=VSS}
-C {lab_pin.sym} 860 -520 0 0 {name=l93 lab=VBN}
-C {lab_pin.sym} 900 -520 0 1 {name=l94 lab=VSS}
+C {lab_pin.sym} 900 -550 0 1 {name=l95 lab=S0B}
+C {lab_pin.sym} 900 -490 0 1 {name=l96 lab=VSS}
+C {lab_pin.sym} 860 -520 0 0 {name=l97 lab=VBN}
+C {lab_pin.sym} 900 -520 0 1 {name=l98 lab=VSS}
 T {2 uA, 1 uA of it from MF2B} 940 -530 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1200 -580 0 0 {name=ROB
 w=0.5u
@@ -316,8 +329,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1200 -610 0 1 {name=l95 lab=S1B}
-C {lab_pin.sym} 1200 -550 0 1 {name=l96 lab=S0B}
+C {lab_pin.sym} 1200 -610 0 1 {name=l99 lab=S1B}
+C {lab_pin.sym} 1200 -550 0 1 {name=l100 lab=S0B}
 T {offset 1 uA x 437 kOhm, longer than ROA to match the PMOS edge to the NMOS one} 1240 -590 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 -580 0 0 {name=COB
 model=cap_cmim
@@ -326,8 +339,8 @@ l=20u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1400 -610 0 1 {name=l97 lab=S1B}
-C {lab_pin.sym} 1400 -550 0 1 {name=l98 lab=S0B}
+C {lab_pin.sym} 1400 -610 0 1 {name=l101 lab=S1B}
+C {lab_pin.sym} 1400 -550 0 1 {name=l102 lab=S0B}
 T {bypasses ROB} 1440 -590 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 240 -380 0 0 {name=CFB
 model=cap_cmim
@@ -336,8 +349,8 @@ l=12u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 240 -410 0 1 {name=l99 lab=FB}
-C {lab_pin.sym} 240 -350 0 1 {name=l100 lab=VSS}
+C {lab_pin.sym} 240 -410 0 1 {name=l103 lab=FB}
+C {lab_pin.sym} 240 -350 0 1 {name=l104 lab=VSS}
 T {dominant pole of the FVF loop} 280 -390 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -720 0 0 {name=MPSB
 l=4u
@@ -347,10 +360,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1220 -690 0 1 {name=l101 lab=S1B}
-C {lab_pin.sym} 1220 -750 0 1 {name=l102 lab=VDD}
-C {lab_pin.sym} 1180 -720 0 0 {name=l103 lab=VBP}
-C {lab_pin.sym} 1220 -720 0 1 {name=l104 lab=VDD}
+C {lab_pin.sym} 1220 -690 0 1 {name=l105 lab=S1B}
+C {lab_pin.sym} 1220 -750 0 1 {name=l106 lab=VDD}
+C {lab_pin.sym} 1180 -720 0 0 {name=l107 lab=VBP}
+C {lab_pin.sym} 1220 -720 0 1 {name=l108 lab=VDD}
 T {2 uA, MF1B's 1 uA plus the offset current} 1260 -730 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -580 0 0 {name=MDB
 l=0.5u
@@ -360,10 +373,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 -550 0 1 {name=l105 lab=DB}
-C {lab_pin.sym} 1620 -610 0 1 {name=l106 lab=SDB}
-C {lab_pin.sym} 1580 -580 0 0 {name=l107 lab=G}
-C {lab_pin.sym} 1620 -580 0 1 {name=l108 lab=SDB}
+C {lab_pin.sym} 1620 -550 0 1 {name=l109 lab=DB}
+C {lab_pin.sym} 1620 -610 0 1 {name=l110 lab=SDB}
+C {lab_pin.sym} 1580 -580 0 0 {name=l111 lab=G}
+C {lab_pin.sym} 1620 -580 0 1 {name=l112 lab=SDB}
 T {detector, 4x MF1B} 1660 -590 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1600 -700 0 0 {name=RDB
 w=1u
@@ -374,8 +387,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1600 -730 0 1 {name=l109 lab=S0B}
-C {lab_pin.sym} 1600 -670 0 1 {name=l110 lab=SDB}
+C {lab_pin.sym} 1600 -730 0 1 {name=l113 lab=S0B}
+C {lab_pin.sym} 1600 -670 0 1 {name=l114 lab=SDB}
 T {3 kOhm degeneration} 1640 -710 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1960 -460 0 0 {name=MNDB
 l=1u
@@ -385,10 +398,23 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1980 -490 0 1 {name=l111 lab=DB}
-C {lab_pin.sym} 1980 -430 0 1 {name=l112 lab=VSS}
-C {lab_pin.sym} 1940 -460 0 0 {name=l113 lab=DB}
-C {lab_pin.sym} 1980 -460 0 1 {name=l114 lab=VSS}
+C {lab_pin.sym} 1980 -490 0 1 {name=l115 lab=DB}
+C {lab_pin.sym} 1980 -430 0 1 {name=l116 lab=VSS}
+C {lab_pin.sym} 1940 -460 0 0 {name=l117 lab=DB}
+C {lab_pin.sym} 1980 -460 0 1 {name=l118 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1960 -320 0 0 {name=MPKB
+l=40u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1980 -290 0 1 {name=l119 lab=DB}
+C {lab_pin.sym} 1980 -350 0 1 {name=l120 lab=VDD}
+C {lab_pin.sym} 1940 -320 0 0 {name=l121 lab=VBP}
+C {lab_pin.sym} 1980 -320 0 1 {name=l122 lab=VDD}
+T {keep-alive, as MNKA} 2020 -330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -460 0 0 {name=MNLB
 l=1u
 w=40u
@@ -397,10 +423,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2220 -490 0 1 {name=l115 lab=L}
-C {lab_pin.sym} 2220 -430 0 1 {name=l116 lab=VSSB}
-C {lab_pin.sym} 2180 -460 0 0 {name=l117 lab=DB}
-C {lab_pin.sym} 2220 -460 0 1 {name=l118 lab=VSS}
+C {lab_pin.sym} 2220 -490 0 1 {name=l123 lab=L}
+C {lab_pin.sym} 2220 -430 0 1 {name=l124 lab=VSSB}
+C {lab_pin.sym} 2180 -460 0 0 {name=l125 lab=DB}
+C {lab_pin.sym} 2220 -460 0 1 {name=l126 lab=VSS}
 T {x5 onto L} 2260 -470 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2440 -460 0 0 {name=MNXB
 l=1u
@@ -410,10 +436,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2460 -490 0 1 {name=l119 lab=NXB}
-C {lab_pin.sym} 2460 -430 0 1 {name=l120 lab=VSS}
-C {lab_pin.sym} 2420 -460 0 0 {name=l121 lab=DB}
-C {lab_pin.sym} 2460 -460 0 1 {name=l122 lab=VSS}
+C {lab_pin.sym} 2460 -490 0 1 {name=l127 lab=NXB}
+C {lab_pin.sym} 2460 -430 0 1 {name=l128 lab=VSS}
+C {lab_pin.sym} 2420 -460 0 0 {name=l129 lab=DB}
+C {lab_pin.sym} 2460 -460 0 1 {name=l130 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2440 -640 0 0 {name=MPXB
 l=1u
 w=20u
@@ -422,10 +448,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2460 -610 0 1 {name=l123 lab=NXB}
-C {lab_pin.sym} 2460 -670 0 1 {name=l124 lab=VDD}
-C {lab_pin.sym} 2420 -640 0 0 {name=l125 lab=NXB}
-C {lab_pin.sym} 2460 -640 0 1 {name=l126 lab=VDD}
+C {lab_pin.sym} 2460 -610 0 1 {name=l131 lab=NXB}
+C {lab_pin.sym} 2460 -670 0 1 {name=l132 lab=VDD}
+C {lab_pin.sym} 2420 -640 0 0 {name=l133 lab=NXB}
+C {lab_pin.sym} 2460 -640 0 1 {name=l134 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2680 -640 0 0 {name=MPUB
 l=1u
 w=100u
@@ -434,10 +460,10 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2700 -610 0 1 {name=l127 lab=U}
-C {lab_pin.sym} 2700 -670 0 1 {name=l128 lab=VDDB}
-C {lab_pin.sym} 2660 -640 0 0 {name=l129 lab=NXB}
-C {lab_pin.sym} 2700 -640 0 1 {name=l130 lab=VDD}
+C {lab_pin.sym} 2700 -610 0 1 {name=l135 lab=U}
+C {lab_pin.sym} 2700 -670 0 1 {name=l136 lab=VDDB}
+C {lab_pin.sym} 2660 -640 0 0 {name=l137 lab=NXB}
+C {lab_pin.sym} 2700 -640 0 1 {name=l138 lab=VDD}
 T {x5 onto U} 2740 -650 0 0 0.25 0.25 {}
 T {The output devices' sources are on VDDB and VSSB, which the top ties to the rails, so that a bench can read the boost current.} 200 -300 0 0 0.25 0.25 {}
 T {WIRE LOADS (ESTIMATES)} 200 -200 0 0 0.4 0.4 {}
@@ -446,61 +472,61 @@ m=1
 value=10f
 lvs_ignore=open
 }
-C {lab_pin.sym} 240 -130 0 1 {name=l131 lab=G}
-C {lab_pin.sym} 240 -70 0 1 {name=l132 lab=VSS}
+C {lab_pin.sym} 240 -130 0 1 {name=l139 lab=G}
+C {lab_pin.sym} 240 -70 0 1 {name=l140 lab=VSS}
 C {devices/capa.sym} 400 -100 0 0 {name=CW_L
 m=1
 value=20f
 lvs_ignore=open
 }
-C {lab_pin.sym} 400 -130 0 1 {name=l133 lab=L}
-C {lab_pin.sym} 400 -70 0 1 {name=l134 lab=VSS}
+C {lab_pin.sym} 400 -130 0 1 {name=l141 lab=L}
+C {lab_pin.sym} 400 -70 0 1 {name=l142 lab=VSS}
 C {devices/capa.sym} 560 -100 0 0 {name=CW_U
 m=1
 value=20f
 lvs_ignore=open
 }
-C {lab_pin.sym} 560 -130 0 1 {name=l135 lab=U}
-C {lab_pin.sym} 560 -70 0 1 {name=l136 lab=VSS}
+C {lab_pin.sym} 560 -130 0 1 {name=l143 lab=U}
+C {lab_pin.sym} 560 -70 0 1 {name=l144 lab=VSS}
 C {devices/capa.sym} 720 -100 0 0 {name=CW_S0A
 m=1
 value=10f
 lvs_ignore=open
 }
-C {lab_pin.sym} 720 -130 0 1 {name=l137 lab=S0A}
-C {lab_pin.sym} 720 -70 0 1 {name=l138 lab=VSS}
+C {lab_pin.sym} 720 -130 0 1 {name=l145 lab=S0A}
+C {lab_pin.sym} 720 -70 0 1 {name=l146 lab=VSS}
 C {devices/capa.sym} 880 -100 0 0 {name=CW_S0B
 m=1
 value=10f
 lvs_ignore=open
 }
-C {lab_pin.sym} 880 -130 0 1 {name=l139 lab=S0B}
-C {lab_pin.sym} 880 -70 0 1 {name=l140 lab=VSS}
+C {lab_pin.sym} 880 -130 0 1 {name=l147 lab=S0B}
+C {lab_pin.sym} 880 -70 0 1 {name=l148 lab=VSS}
 C {devices/capa.sym} 1040 -100 0 0 {name=CW_DA
 m=1
 value=10f
 lvs_ignore=open
 }
-C {lab_pin.sym} 1040 -130 0 1 {name=l141 lab=DA}
-C {lab_pin.sym} 1040 -70 0 1 {name=l142 lab=VSS}
+C {lab_pin.sym} 1040 -130 0 1 {name=l149 lab=DA}
+C {lab_pin.sym} 1040 -70 0 1 {name=l150 lab=VSS}
 C {devices/capa.sym} 1200 -100 0 0 {name=CW_DB
 m=1
 value=10f
 lvs_ignore=open
 }
-C {lab_pin.sym} 1200 -130 0 1 {name=l143 lab=DB}
-C {lab_pin.sym} 1200 -70 0 1 {name=l144 lab=VSS}
+C {lab_pin.sym} 1200 -130 0 1 {name=l151 lab=DB}
+C {lab_pin.sym} 1200 -70 0 1 {name=l152 lab=VSS}
 C {devices/capa.sym} 1360 -100 0 0 {name=CW_NXA
 m=1
 value=5f
 lvs_ignore=open
 }
-C {lab_pin.sym} 1360 -130 0 1 {name=l145 lab=NXA}
-C {lab_pin.sym} 1360 -70 0 1 {name=l146 lab=VSS}
+C {lab_pin.sym} 1360 -130 0 1 {name=l153 lab=NXA}
+C {lab_pin.sym} 1360 -70 0 1 {name=l154 lab=VSS}
 C {devices/capa.sym} 1520 -100 0 0 {name=CW_NXB
 m=1
 value=5f
 lvs_ignore=open
 }
-C {lab_pin.sym} 1520 -130 0 1 {name=l147 lab=NXB}
-C {lab_pin.sym} 1520 -70 0 1 {name=l148 lab=VSS}
+C {lab_pin.sym} 1520 -130 0 1 {name=l155 lab=NXB}
+C {lab_pin.sym} 1520 -70 0 1 {name=l156 lab=VSS}

@@ -8,10 +8,11 @@ Coltrac is a class-AB negative second-generation current conveyor (CCII-) for th
   5 pF ═╧══ X ════════╧══════════════┘ series path M18, M19 to M22, M16
                  Miller from X           M15/M16 gates ◄── coltrac_comp_lower ◄── D16, L
                                          M17/M18 gates ◄── coltrac_comp_upper ◄── D18, U
+                    G, VR ──► coltrac_boost ──► extra tail current onto L and U
   IREF ──► coltrac_bias ──► VBN, VBP, VBPC, cascode gate at IREF, VR = VDD/2
 ```
 
-The accuracy rests on Kirchhoff's law at the two tail nodes, Iz + Ix = I15 - I17. Both tails mirror one series current, and the two compensation amplifiers hold each mirror input's drain at its tail's drain, so channel-length modulation cancels. The dynamic bias (CMOS pairs in the series path, driven from G through level shifters and an RC filter) keeps the quiescent current low and lets the tails grow with |Ix|. There is no synthesised logic. The two code pins CTL1 and CTL0 drive thick-oxide switches directly, because the kit's standard cells are 1.2 V devices and the IP has only the 3.3 V rail. The logic items of the check (reset test, OpenROAD flow and slack, logic fault) therefore do not apply. The real-number model has its own self-checking testbench (doc/model.rst).
+The accuracy rests on Kirchhoff's law at the two tail nodes, Iz + Ix = I15 - I17. Both tails mirror one series current, and the two compensation amplifiers hold each mirror input's drain at its tail's drain, so channel-length modulation cancels. The dynamic bias (CMOS pairs in the series path, driven from G through level shifters and an RC filter) keeps the quiescent current low and lets the tails grow with |Ix|. Beyond the specification, a tail boost (coltrac_boost) adds equal currents to L and U once G leaves its static range by about 0.3 V, so that a full-scale column change is not held to the idle tail current while the dynamic bias catches up. It is off at every small-signal bench's operating point. There is no synthesised logic. The two code pins CTL1 and CTL0 drive thick-oxide switches directly, because the kit's standard cells are 1.2 V devices and the IP has only the 3.3 V rail. The logic items of the check (reset test, OpenROAD flow and slack, logic fault) therefore do not apply. The real-number model has its own self-checking testbench (doc/model.rst).
 
 ## Results
 
@@ -60,7 +61,7 @@ The project needs `signoff`, the sign-off command installed on the machine, besi
 
 | Path | Content |
 |---|---|
-| xschem/ | the five leaf cells |
+| xschem/ | the six leaf cells |
 | layout/ | one Magic Tcl script for each drawn cell |
 | rules/ | the project's own runset for LU.b and the wide-line spacing |
 | spice/coltrac.spice | the top, with the loop breaks one level above the leaves |
