@@ -64,10 +64,12 @@ model-timing: netlist layout
 	tclsh scripts/model_timing.tcl build/signoff/timing
 
 # Vx and Iz after a full-scale reversal on the column bench at typical, with the
-# boost straps open and closed; needs gnuplot
+# boost straps open and closed; needs gnuplot. signoff sim exits non-zero on a
+# missed row, which the open straps always give, so its status is ignored and the
+# plot step fails instead when a run left no raw file.
 column-plot: netlist layout
-	signoff sim signoff/coltrac.toml column --corner tt_3v3_27c --at straps=0 --out build/signoff/column_before
-	signoff sim signoff/coltrac.toml column --corner tt_3v3_27c --at straps=1 --out build/signoff/column_after
+	-signoff sim signoff/coltrac.toml column --corner tt_3v3_27c --at straps=0 --out build/signoff/column_before
+	-signoff sim signoff/coltrac.toml column --corner tt_3v3_27c --at straps=1 --out build/signoff/column_after
 	tclsh scripts/column_plot.tcl build/signoff/column_before build/signoff/column_after
 
 .PHONY: crossings mismatch200 model-records model-timing column-plot

@@ -24,14 +24,16 @@ Itx 0 X dc 0 ac {ti_x}
 * The dynamic bias holds G within its static range up to far beyond full scale,
 * so the boost reaches half its full current (100 uA) only at a column current
 * of several times full scale. A DC sweep finds that current for each polarity,
-* and the loop is read there from a transient operating point.
+* and the loop is read there. With the boost a tail that is off leaves G at a
+* rail, where the boost conducts, so the direct solve finds the working state;
+* op_pos_vxy_mv and op_neg_vxy_mv show it.
 save i(vxm) i(vboostn) v(x) v(y) v(xl) i(vtx)
-dc Ix 0 2m 25u
+dc Ix 0 2m 50u
 let boost = abs(i(vboostn))
 meas dc ix_pos find i(vxm) when boost=100u
 let ix_pos_ua = ix_pos * 1e6
 set ix_pos_ua = "$&ix_pos_ua"
-dc Ix 0 -2m -25u
+dc Ix 0 -2m -50u
 let boost = abs(i(vboostn))
 meas dc ix_neg find i(vxm) when boost=100u
 let ix_neg_ua = ix_neg * 1e6
@@ -42,7 +44,6 @@ echo "ix_neg_ua = $ix_neg_ua"
 * POSITIVE COLUMN CURRENT
 alterparam ix_ua = $ix_pos_ua
 reset
-optran 0 0 0 100n 10u 0
 op
 let op_pos_vxy_mv = abs(v(x) - v(y)) * 1e3
 let op_pos_boost_ua = abs(i(vboostn)) * 1e6
@@ -50,14 +51,12 @@ echo "op_pos_vxy_mv = $&op_pos_vxy_mv"
 echo "op_pos_boost_ua = $&op_pos_boost_ua"
 alterparam tv_x=1
 reset
-optran 0 0 0 100n 10u 0
 ac dec 20 10 1g
 write boostloop.raw v(x) v(xl) i(vtx)
 set appendwrite
 alterparam tv_x=0
 alterparam ti_x=1
 reset
-optran 0 0 0 100n 10u 0
 ac dec 20 10 1g
 write boostloop.raw v(x) v(xl) i(vtx)
 
@@ -65,7 +64,6 @@ write boostloop.raw v(x) v(xl) i(vtx)
 alterparam ti_x=0
 alterparam ix_ua = $ix_neg_ua
 reset
-optran 0 0 0 100n 10u 0
 op
 let op_neg_vxy_mv = abs(v(x) - v(y)) * 1e3
 let op_neg_boost_ua = abs(i(vboostn)) * 1e6
@@ -73,13 +71,11 @@ echo "op_neg_vxy_mv = $&op_neg_vxy_mv"
 echo "op_neg_boost_ua = $&op_neg_boost_ua"
 alterparam tv_x=1
 reset
-optran 0 0 0 100n 10u 0
 ac dec 20 10 1g
 write boostloop.raw v(x) v(xl) i(vtx)
 alterparam tv_x=0
 alterparam ti_x=1
 reset
-optran 0 0 0 100n 10u 0
 ac dec 20 10 1g
 write boostloop.raw v(x) v(xl) i(vtx)
 

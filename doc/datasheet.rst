@@ -55,11 +55,14 @@ Block diagram
     5 pF ═╧══ X ════════╧══════════════┘ series path M18, M19 to M22, M16
                    Miller from X           M15/M16 gates ◄── coltrac_comp_lower ◄── D16, L
                                            M17/M18 gates ◄── coltrac_comp_upper ◄── D18, U
+                      G, VR ──► coltrac_boost ──► extra tail current onto L and U
     IREF ──► coltrac_bias ──► VBN, VBP, VBPC, cascode gate at IREF, VR = VDD/2
 
 The input stage senses X against Y and drives G, which steers the output stage.
 Z carries the difference of the two tail currents, so Iz + Ix = I15 - I17.
 The two compensation amplifiers hold each tail mirror's input drain at its tail's drain, which cancels channel-length modulation between them.
+The boost adds equal currents to both tails once G leaves its static range by about 0.3 V, so that a full-scale column change is not held to the idle tail current while the dynamic bias catches up.
+It carries at most 1 uA in the static range and is off at every small-signal operating point.
 
 Operating conditions
 --------------------
@@ -206,6 +209,10 @@ Both tail currents after a 10 us supply ramp at the corner with the slowest star
 
 .. image:: plots/startup.png
 
+-Iz and Vx - Vy after a +FS to -FS change on the column bench at tt_3v3_27c, with the boost's output straps open and closed (``make column-plot``, two runs of the column bench with the drawn cells extracted). The charge error over the first microsecond is 24.7 % with the straps open and 4.2 % with the boost:
+
+.. image:: plots/column_change.png
+
 Layouts
 -------
 
@@ -243,5 +250,6 @@ What is not met
 The status column of the table above gives each row's result in ``make check``.
 The rows that are not met fall into two groups.
 
-- A full-scale column step (rows step_x_excursion and step_settling). A step above the idle tail current drives X towards the rail until the dynamic bias catches up, because there is no fast path from G to the tails. Iz then waits for the level shifters, the drive filter and the tail loops before it settles. Both rows are open.
-- Stretch rows that miss their lines: ib_full_scale_pos (IB at +200 uA leaves the bias law window at ff_3v6_m40c), current_gain_peaking and tracking_error (the current gain peaks below the Y-to-X crossover, where the loop phase dips), idle_ib_supply (the simple legs of the output stage let the idle IB follow the supply) and thd. A stretch row gates nothing.
+- A full-scale change on a resistive column (row column_charge_error) loses more than 5 % of full-scale charge at ss_3v0_125c, where the boost's edge is softest and the X inductance largest. The other corners lose 4.1 to 4.3 %.
+- A full-scale step from an ideal current source (rows step_x_excursion and step_settling). Nothing that holds X through a loop can keep the 5 pF bit-line within 50 mV of a 200 uA step with a 10 ns edge, so step_x_excursion is out of reach, and Iz settles within 1 us at three corners but not at ss_3v0_125c.
+- Stretch rows that miss their lines: column_charge_error_goal (1 %), column_x_excursion (50 mV), x_impedance (\|Zx\| at 1 MHz of 100 Ohm), ib_full_scale_pos (IB at +200 uA leaves the bias law window at ff_3v6_m40c), current_gain_peaking and tracking_error (the current gain peaks below the Y-to-X crossover, where the loop phase dips), idle_ib_supply (the simple legs of the output stage let the idle IB follow the supply) and thd. A stretch row gates nothing.

@@ -12,7 +12,7 @@ Operating point
 We bias every block from IREF = 10 uA, which runs through the bias block's two stacked diodes (MC over MN0), so that the IREF pin sits two Vgs up and serves as the NMOS cascode gate.
 The FCS tails idle at IB = 65 to 67 uA over the four corners, the series current at IB/3.
 At ±200 uA the dynamic bias lifts IB to 264 to 323 uA over the four corners and the Y range (convey bench, ``make check``), against a 260 to 320 uA window that keeps the weak side of each FCS pair above 30 uA. Only ff_3v6_m40c at +200 uA and Vy = 1.2 V lies above it.
-The rail current at Ix = 0 is 179 uA at tt_3v3_27c, less IREF and the load (idle bench, ``make check``).
+The rail current at Ix = 0 is 195 uA at tt_3v3_27c, less IREF and the load (idle bench, ``make check``), of which the boost takes 8 uA.
 
 .. image:: plots/convey_error.png
 
@@ -38,13 +38,13 @@ The XS break alone is printed as a diagnostic (xs_pm_deg); it leaves the Miller 
 The tail loops are broken at the amplifier outputs, with the Miller capacitors across M16 and M18 (XCCL1 to XCCL4, XCCU1 to XCCU4) on the driver side.
 
 Above the outer path's zero, near 3 MHz, the Y-to-X loop rests on the Miller path through M10, whose input pole sits at gm10/CC.
-The phase lead between the two is set by the ratio of gm10 to the outer transconductance, which the cascode boost raises from 4.6 to about 14 at ss_3v0_m40c.
-CG then places the crossover between them: 9.3 MHz in the slowest case (ss_3v0_125c, Ix = 0) and up to 29 MHz at ±200 uA (``make check``).
+The phase lead between the two is set by the ratio of gm10 to the outer transconductance, which the 16 uA cascode boost raises.
+CG then places the crossover between them: 22 MHz in the slowest case and up to 55 MHz at ±200 uA (``make check``).
 The README gives the least margin of each loop from ``make check``.
 
 .. image:: plots/current_gain.png
 
-The current gain still peaks by 1.7 to 3.8 dB (stretch row current_gain_peaking, at most 1 dB, ``make check``), at 3 to 6 MHz, below the crossover, where the loop phase dips to about -160 deg while \|T\| is still 2 to 3.
+The current gain still peaks by 0.96 to 2.97 dB (stretch row current_gain_peaking, at most 1 dB, ``make check``), below the crossover, where the loop phase dips while \|T\| is still above unity. The smaller CG lowered it from 1.7 to 3.8 dB, because the crossover moved further above the outer zero.
 
 The tailstep bench cross-checks the tail loops against their step response, with 0.2 uA stepped into D16 and out of D18.
 It reads the tail straps, so each step includes the mirror input.
@@ -152,7 +152,7 @@ The replicas, offsets and followers take 8 uA at idle, and the boost adds two sm
 
 Each FVF has a 0.2 pF capacitor on its high-impedance node (CFA, CFB) as its dominant pole and a 20 um capacitor across its offset resistor (COA, COB), so that the loop sees S0A and S0B directly at high frequency.
 Without them the boost rang during a reversal (doc/failures.rst).
-CFA and CFB also limit how fast the followers can take the detector current, which delays the boost by about 40 ns at ss_3v0_125c.
+CFA and CFB also limit how fast the followers can take the detector current, which delays the boost by about 50 ns at ss_3v0_125c.
 
 The boost is off at every small-signal bench's operating point.
 The row boost_loop_phase_margin reads the Y-to-X loop where the boost carries 100 uA, half its full current.
@@ -162,8 +162,13 @@ Operating point with the boost
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the boost in, ngspice's direct solve at Ix = ±200 uA lands on the working state at every corner and Vy = 1.2 and 2.0 V, without the transient fallback, except at ss_3v0_m40c and +200 uA, where gmin and source stepping still fail and the transient start finds the working state (a working deck with a plain operating point, not kept).
-A tail that is off leaves G at a rail, where the boost conducts fully, so the dead state of the landed circuit is gone.
-The ac, loop and supply benches keep their transient start, because one corner still needs it and the start costs little.
+A tail that is off leaves G at a rail, where the boost conducts fully, so the direct solve no longer finds the dead state with every tail off.
+The ac, loop and supply benches keep their transient start, because one corner still needs it and the start costs little. The boostloop bench solves its operating points directly, because a transient start failed there at ff_3v6_m40c with a timestep too small.
+
+Measured on the column bench (``make check``), X's inductance at Ix = 0 is 16 to 34 uH, and the 20 uA step loses 2.0 to 2.9 % of its own charge against a floor dI L / R_col of 0.8 to 1.4 %. About 1.2 to 1.5 points of the difference are X's static offset across the column, which the bench prints and does not subtract.
+A full-scale change loses 4.1 to 5.9 % over the first microsecond (the row's limit is 5 %) and 14 to 26 % over the first 200 ns.
+
+.. image:: plots/column_change.png
 
 Start-up
 --------

@@ -47,8 +47,8 @@ puts $channel "set terminal pngcairo size 640,560 font ',10' noenhanced
 set output '[file join $output column_change.png]'
 set multiplot layout 2,1
 set grid
-set key bottom right
-set ylabel 'Iz (uA)'
+set key right center
+set ylabel '-Iz (uA)'
 plot '$after' using 1:4 with lines lw 2 lc rgb 'gray' title 'column with X held at Vy', \\
      '$before' using 1:3 with lines lc rgb 'red' title 'boost straps open', \\
      '$after' using 1:3 with lines lc rgb 'blue' title 'with boost'
