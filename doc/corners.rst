@@ -3,7 +3,8 @@ Crossings and long mismatch runs
 
 Beside the four locked corners, we ran the shortest benches of the whole circuit once at the crossings that the specification's ranges allow, and the offset and convey benches with 200 fixed-seed mismatch samples.
 Neither run is part of CI.
-Both use the same netlists as ``make check``: the three drawn cells extracted (capacitance only), the input stage and bias block as schematics with estimated wire loads.
+Both used the netlists of ``make check`` at the time: the three drawn cells extracted (capacitance only), the input stage and bias block as schematics with estimated wire loads.
+They were made before the boost leaf and the lower-inductance input stage (CG 10 um, CC 30 um, 16 uA through M10) and have not been repeated since, so the crossings of the boost and of the new input stage are still to be run.
 
 Crossings
 ---------

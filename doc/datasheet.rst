@@ -250,6 +250,6 @@ What is not met
 The status column of the table above gives each row's result in ``make check``.
 The rows that are not met fall into two groups.
 
-- A full-scale change on a resistive column (row column_charge_error) loses more than 5 % of full-scale charge at ss_3v0_125c, where the boost's edge is softest and the X inductance largest. The other corners lose 4.1 to 4.3 %.
+- A full-scale change on a resistive column (row column_charge_error) loses more than 5 % of full-scale charge at ss_3v0_125c, where the boost's edge is softest and the X inductance largest. The other corners lose 4.2 to 4.4 %.
 - A full-scale step from an ideal current source (rows step_x_excursion and step_settling). Nothing that holds X through a loop can keep the 5 pF bit-line within 50 mV of a 200 uA step with a 10 ns edge, so step_x_excursion is out of reach, and Iz settles within 1 us at three corners but not at ss_3v0_125c.
 - Stretch rows that miss their lines: column_charge_error_goal (1 %), column_x_excursion (50 mV), x_impedance (\|Zx\| at 1 MHz of 100 Ohm), ib_full_scale_pos (IB at +200 uA leaves the bias law window at ff_3v6_m40c), current_gain_peaking and tracking_error (the current gain peaks below the Y-to-X crossover, where the loop phase dips), idle_ib_supply (the simple legs of the output stage let the idle IB follow the supply) and thd. A stretch row gates nothing.

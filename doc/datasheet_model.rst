@@ -14,98 +14,98 @@
    * - VX_OFFSET
      - Vx - Vy at Ix = 0
      - mV
-     - 0.4156
-     - 0.4821
-     - 0.4646
-     - 0.342
+     - 0.5683
+     - 0.5746
+     - 0.7209
+     - 0.4354
    * - R_X
      - r_x
      - Ohm
-     - 0.8963
-     - 0.8383
-     - 1.533
-     - 0.6503
+     - 0.9053
+     - 0.845
+     - 1.615
+     - 0.6552
    * - IZ_OFFSET
      - Iz offset of the transfer fit
      - uA
-     - -0.005685
-     - -0.004982
-     - -0.004251
-     - -0.005566
+     - -0.03417
+     - -0.03474
+     - -0.03148
+     - -0.04661
    * - GAIN_ERROR
      - gain error of the transfer fit
      - \%
-     - -0.001088
-     - -0.004121
-     - -0.01715
-     - -0.0004611
+     - -0.008411
+     - -0.005466
+     - -0.03579
+     - -0.004822
    * - RESIDUAL_P2
      - residual, Legendre P2 of Ix/200 uA
      - uA
-     - -0.009485
-     - -0.005348
-     - 0.002428
-     - -0.008967
+     - -0.01839
+     - -0.006383
+     - -0.01974
+     - -0.0141
    * - RESIDUAL_P3
      - residual, Legendre P3 of Ix/200 uA
      - uA
-     - 0.00163
-     - 0.008455
-     - 0.0391
-     - 0.0005176
+     - 0.0072
+     - 0.008264
+     - 0.052
+     - 0.003634
    * - RESIDUAL_P4
      - residual, Legendre P4 of Ix/200 uA
      - uA
-     - 0.001906
-     - 0.006972
-     - 0.01781
-     - 0.001835
+     - 0.001299
+     - 0.007167
+     - 0.0171
+     - 0.001496
    * - RESIDUAL_P5
      - residual, Legendre P5 of Ix/200 uA
      - uA
-     - 0.0001169
-     - 0.003231
-     - 0.01724
-     - -4.149e-05
+     - 0.0004572
+     - 0.003437
+     - 0.01731
+     - 0.0003931
    * - F0
      - current gain, natural frequency
      - MHz
-     - 25.23
-     - 27.59
-     - 19.73
-     - 30.24
+     - 47.46
+     - 51.73
+     - 37.76
+     - 56.38
    * - Q
      - current gain, quality factor
      - 1
-     - 0.5003
-     - 0.51
-     - 0.5309
-     - 0.4644
+     - 0.5669
+     - 0.5965
+     - 0.607
+     - 0.5178
    * - IQ_CODE0
      - quiescent current, code 0
      - uA
-     - 131.1
-     - 127.7
-     - 130.3
-     - 132.8
+     - 147.5
+     - 144
+     - 146.6
+     - 149.2
    * - IQ_CODE1
      - quiescent current, code 1
      - uA
-     - 179
-     - 173.7
-     - 177.7
-     - 181.4
+     - 195.3
+     - 190
+     - 194
+     - 197.8
    * - IQ_CODE2
      - quiescent current, code 2
      - uA
-     - 226.8
-     - 216
-     - 224.9
-     - 230
+     - 243.2
+     - 232.3
+     - 241.2
+     - 246.5
    * - IQ_CODE3
      - quiescent current, code 3
      - uA
-     - 274.7
-     - 251.5
-     - 271.3
-     - 278.6
+     - 291
+     - 267.8
+     - 287.7
+     - 295.1

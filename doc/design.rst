@@ -85,7 +85,7 @@ Hand estimate
 Below the crossover Yx = gm_o (gm_in + s CC) / (s CG), an inductance L = CG / (gm_o gm_in) in parallel with a damping conductance.
 A column of resistance R_col that changes by dI then settles with the time constant L / R_col and loses dI L / R_col of charge, whatever the bit-line capacitance.
 The column bench's column is 1.78 to 2.23 kOhm at full scale (ff_3v6_m40c to ss_3v0_125c).
-With L from |Zx| at 1 MHz (ac bench, Ix = 0, Vy = 1.6 V, schematic input stage before this change) the floor is:
+With L from \|Zx\| at 1 MHz (ac bench, Ix = 0, Vy = 1.6 V, input stage as it was before this change) the floor is:
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +166,7 @@ A tail that is off leaves G at a rail, where the boost conducts fully, so the di
 The ac, loop and supply benches keep their transient start, because one corner still needs it and the start costs little. The boostloop bench solves its operating points directly, because a transient start failed there at ff_3v6_m40c with a timestep too small.
 
 Measured on the column bench (``make check``), X's inductance at Ix = 0 is 16 to 34 uH, and the 20 uA step loses 2.0 to 2.9 % of its own charge against a floor dI L / R_col of 0.8 to 1.4 %. About 1.2 to 1.5 points of the difference are X's static offset across the column, which the bench prints and does not subtract.
-A full-scale change loses 4.1 to 5.9 % over the first microsecond (the row's limit is 5 %) and 14 to 26 % over the first 200 ns.
+A full-scale change loses 4.2 to 6.0 % over the first microsecond (the row's limit is 5 %) and 14 to 26 % over the first 200 ns.
 
 .. image:: plots/column_change.png
 

@@ -121,7 +121,7 @@ Findings 16 to 18 concern the array and the model's X port, which come later.
      - Test or run
    * - 14. The charge-error floor was set by the wrong mechanism: below the crossover X is an inductance L = CG / (gm_o gm_in) of 38 to 88 uH, and a 2 kOhm column changing by full scale loses dI L / R_col, 2.1 to 4.0 % of full-scale charge for 0 to +FS and 4.2 to 7.9 % for a reversal (ss_3v0_125c worst).
      - High: a boost alone could not meet the row.
-     - The column bench's resistance is fixed (16 rppd rows of 1u by 120u from 1 kOhm drivers, 1.78 to 2.23 kOhm at full scale over the corners). CG went from 25 to 10 um square, with CC 30 um and 16 uA more through M10 for the margin, which lowers L to 15 to 34 uH. The hand estimate is in the design notes.
+     - The column bench's resistance is fixed (16 rppd rows of 1u by 120u from 1 kOhm drivers, 1.78 to 2.23 kOhm at full scale over the corners). CG went from 25 to 10 um square, with CC 30 um and 16 uA more through M10 for the margin, which lowers L at Ix = 0 to 16 to 35 uH (ac bench, ``make check``). The hand estimate is in the design notes.
      - Rows column_charge_error (at most 5 %), column_charge_error_goal (stretch, 1 %) and column_x_excursion (stretch) on the column bench, and x_impedance (stretch, \|Zx\| at 1 MHz, with L printed beside it) on the ac bench, every corner. The column bench prints a 20 uA step's charge error beside dI L / R_col from its own ac run of Zx.
    * - 15. A 10 nA off limit does not fit the dead zone: from G's static excursion (0.23 V at ss_3v0_125c) to full current at 0.5 V there is room for about 6 e-folds at 125 C.
      - High: the boost would either leak or lag.

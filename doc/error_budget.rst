@@ -93,3 +93,5 @@ The worst residual over 30 samples, 0.88 uA, is above the 0.4 uA sigma target's 
 The lines for channel-length modulation and the loops hold with room to spare: without mismatch the residual and gain error stay at a tenth of their lines or less.
 The 200-sample lines come from ``make mismatch200`` at tt_3v3_27c with the same netlists (doc/corners.rst names the run).
 They confirm both sigma lines, and they put the worst residual at 0.98 uA: the tail mismatch line holds, at the limit, in every one of 200 samples, with a median of 0.18 uA and a 95th percentile of 0.56 uA.
+
+The boost leaf adds one line that the budget did not have. Its static current, at most 0.53 uA in its output straps over the convey sweep (``make check`` with the keep-alive devices), enters Iz + Ix only through the mismatch of its two copies, which at a few percent is tens of nA and comes out of the residual reserve. The mismatch runs above were made before the boost and the new input stage. The 30-sample rows of ``make check`` on this tree read an Iz sigma of 0.37 uA and a Vx sigma of 2.40 mV.

@@ -229,7 +229,7 @@ X inductance against the loop margin
 Column charge error at ss_3v0_125c
 ----------------------------------
 
-- Symptom: the column bench misses 5 % at ss_3v0_125c, where the reversal loses 5.9 % and the rise 5.0 % of full-scale charge, while the other corners read 4.1 to 4.3 %.
+- Symptom: the column bench misses 5 % at ss_3v0_125c, where the reversal loses 6.0 % and the rise 5.0 % of full-scale charge, while the other corners read 4.2 to 4.4 % (``make check``).
 - Cause: at 125 C the boost's edge is softest (about 35 uA at 0.5 V of excursion) and L is largest (34 uH, a 3.1 % floor for the reversal). The follower behind each detector must slew 0.2 pF before it can take the detector current, so the boost arrives about 50 ns after the change, and the integrator loses the idle tail's shortfall meanwhile.
 - Attempts, each the column bench (and the boostloop bench where named) on working decks with the drawn cells extracted:
 
@@ -243,7 +243,7 @@ Column charge error at ss_3v0_125c
 Step bench with the boost
 -------------------------
 
-- Symptom: the step bench's ideal 200 uA source still drives X by 0.77 to 1.40 V, and Iz settles in 0.70 to 0.92 us at three corners but 1.28 us at ss_3v0_125c.
+- Symptom: the step bench's ideal 200 uA source still drives X by 0.71 to 1.32 V, and Iz settles in 0.69 to 0.92 us at three corners (``make check``) but 1.28 us at ss_3v0_125c.
 - Cause: an ideal current source has no resistance to slow it, so X slews at 40 V/us until the boost delivers, and even a loop crossing at 50 MHz would let X move by 130 mV. At ss_3v0_125c the boost's softer edge and the slower dynamic bias leave Iz outside 1 % for longer.
 - Fix: none beyond the boost. step_x_excursion is out of reach with its three attempts in the row, and step_settling stays open at ss_3v0_125c.
 
