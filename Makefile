@@ -24,7 +24,7 @@ tests: model-tests
 
 # the model's own testbench in Icarus Verilog and Verilator
 model-tests:
-	tclsh scripts/model_check.tcl build/model_check
+	tclsh model/model_check.tcl build/model_check
 
 # every configuration in signoff/, whole
 check: netlist layout
@@ -35,11 +35,11 @@ check: netlist layout
 # figures for doc/plots from the last make check; needs gnuplot
 SPEC ?= build/signoff/coltrac/spec
 plots:
-	tclsh scripts/plots.tcl $(SPEC)
+	tclsh doc/plots.tcl $(SPEC)
 
 # the datasheet's tables and curves from the last make check
 datasheet: plots
-	tclsh scripts/datasheet.tcl $(SPEC)
+	tclsh doc/datasheet.tcl $(SPEC)
 
 clean: clean-netlist clean-devices clean-layout
 	rm -rf build/signoff spec
@@ -56,12 +56,12 @@ mismatch200: netlist layout
 # THD and full linearity from the model fitted at typical, beside the transistors
 model-records: netlist layout
 	signoff sim signoff/coltrac.toml model thd --corner tt_3v3_27c --out build/signoff/records
-	tclsh scripts/model_records.tcl build/signoff/records/spec
+	tclsh model/model_records.tcl build/signoff/records/spec
 
 # the model's +-200 uA sweep timed against the transistors' at typical
 model-timing: netlist layout
 	signoff sim signoff/coltrac.toml model --corner tt_3v3_27c --out build/signoff/timing
-	tclsh scripts/model_timing.tcl build/signoff/timing
+	tclsh model/model_timing.tcl build/signoff/timing
 
 # Vx and Iz after a full-scale reversal on the column bench at typical, with the
 # boost straps open and closed; needs gnuplot. signoff sim exits non-zero on a
@@ -70,6 +70,6 @@ model-timing: netlist layout
 column-plot: netlist layout
 	-signoff sim signoff/coltrac.toml column --corner tt_3v3_27c --at straps=0 --out build/signoff/column_before
 	-signoff sim signoff/coltrac.toml column --corner tt_3v3_27c --at straps=1 --out build/signoff/column_after
-	tclsh scripts/column_plot.tcl build/signoff/column_before build/signoff/column_after
+	tclsh doc/column_plot.tcl build/signoff/column_before build/signoff/column_after
 
 .PHONY: crossings mismatch200 model-records model-timing column-plot

@@ -172,7 +172,7 @@ Rows of the model compare the real-number model against that extracted core, exc
 
 .. include:: datasheet_rows.rst
 
-The table is written by ``tclsh scripts/datasheet.tcl`` from ``table.md`` and ``values.csv`` of the last ``make check``, so corrections belong in that script.
+The table is written by ``tclsh doc/datasheet.tcl`` from ``table.md`` and ``values.csv`` of the last ``make check``, so corrections belong in that script.
 
 Model
 -----

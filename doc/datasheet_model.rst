@@ -1,4 +1,4 @@
-.. Written by scripts/datasheet.tcl from the model parameters of the run "make check". Changes belong in the script.
+.. Written by doc/datasheet.tcl from the model parameters of the run "make check". Changes belong in the script.
 
 .. list-table:: Model parameters fitted at each corner to the extracted core, make check
    :header-rows: 1

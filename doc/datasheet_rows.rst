@@ -1,4 +1,4 @@
-.. Written by scripts/datasheet.tcl from table.md and values.csv of the run "make check". Changes belong in the script.
+.. Written by doc/datasheet.tcl from table.md and values.csv of the run "make check". Changes belong in the script.
 
 .. list-table:: Rows of the specification, make check
    :header-rows: 1

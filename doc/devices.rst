@@ -8,7 +8,7 @@ All figures are schematic-level DC simulations of the kit's PSP 103.6 models in 
 They include no layout parasitics and no mismatch.
 
 We regenerate the note with ``make devices``.
-It runs ``scripts/devices.tcl`` on the decks in ``benches/devices``, keeps its runs under ``build/devices`` and rewrites this file,
+It runs ``doc/devices.tcl`` on the decks in ``benches/devices``, keeps its runs under ``build/devices`` and rewrites this file,
 so changes belong in the script and not here.
 
 Set-up

@@ -1,7 +1,7 @@
 Measurements
 ============
 
-Every bench ends with a Tcl step that reads the ngspice raw file and reduces it to the figures that the limits judge. The reader is ``scripts/rawfile.tcl`` (namespace ``raw``) and the figures come from ``scripts/measure.tcl`` (namespace ``measure``). Both are sourced with ``source`` and hold no state.
+Every bench ends with a Tcl step that reads the ngspice raw file and reduces it to the figures that the limits judge. The reader is ``measure/rawfile.tcl`` (namespace ``raw``) and the figures come from ``measure/measure.tcl`` (namespace ``measure``). Both are sourced with ``source`` and hold no state.
 
 Raw files
 ---------
@@ -113,7 +113,7 @@ Tests
 Rule check of the drawn cells
 -----------------------------
 
-Beside signoff's DRC, ``make rules`` measures two of the kit's rules on the drawn cells with a runset of our own (``rules/coltrac_rules.drc``, run by KLayout from ``scripts/rules.tcl``).
+Beside signoff's DRC, ``make rules`` measures two of the kit's rules on the drawn cells with a runset of our own (``rules/coltrac_rules.drc``, run by KLayout from ``layout/rules.tcl``).
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +127,6 @@ Beside signoff's DRC, ``make rules`` measures two of the kit's rules on the draw
      - Edge pairs closer than the wide-line space beside metal wider than the rule's width, over a parallel run above the rule's length: Metal1 wider than 0.3 um needs 0.22 um over 1 um; Metal2 to Metal5 wider than 0.39 um need 0.24 um over 1 um; Metal1 to Metal5 wider than 10 um need 0.6 um over 10 um; TopMetal2 wider than 5 um needs 5 um over 50 um.
 
 Each cell prints both counts, and any count above zero fails. A missing, empty or unreadable layout, a KLayout failure or a report without both sections is an error.
-The tests (group rules) write small layouts with a known answer, each rule kept and broken, through ``gds::write_boxes`` in ``scripts/gds_layers.tcl``.
+The tests (group rules) write small layouts with a known answer, each rule kept and broken, through ``gds::write_boxes`` in ``layout/gds_layers.tcl``.
 
-``make layout-plots`` draws the pictures in doc/plots: Magic flattens each cell, and ``scripts/layout_picture.tcl`` fills its main layers into a PPM that ImageMagick turns into a PNG.
+``make layout-plots`` draws the pictures in doc/plots: Magic flattens each cell, and ``layout/layout_picture.tcl`` fills its main layers into a PPM that ImageMagick turns into a PNG.

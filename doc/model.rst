@@ -59,7 +59,7 @@ The defaults in the source are the fit at tt_3v3_27c.
 Fit
 ---
 
-The model bench (scripts/model.tcl, bench ``model`` of signoff/coltrac.toml) runs at every corner of ``make check``.
+The model bench (model/model.tcl, bench ``model`` of signoff/coltrac.toml) runs at every corner of ``make check``.
 It writes benches/model.sp behind the corner's models and netlist, so the three drawn cells are simulated extracted, and runs three sets of block simulations on the whole circuit at Vy = 1.6 V and the default code:
 
 - a DC sweep of Ix from -200 to +200 uA in 2 uA steps at reltol 1e-6, in two half sweeps from -2 uA like the convey bench. Each half sweep's first point is a fresh operating point and is dropped, which leaves 200 points.

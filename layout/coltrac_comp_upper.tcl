@@ -1,5 +1,5 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts gds_layers.tcl]
+source [file join $root layout gds_layers.tcl]
 
 set cell coltrac_comp_upper
 drc off

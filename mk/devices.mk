@@ -1,7 +1,7 @@
 .PHONY: devices clean-devices
 
 devices:
-	tclsh scripts/devices.tcl
+	tclsh doc/devices.tcl
 
 clean-devices:
 	rm -rf build/devices

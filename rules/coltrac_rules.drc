@@ -1,5 +1,5 @@
 # Two of the kit's rules, measured on our own: latch-up tie reach (LU.b) and
-# the spacing beside wide metal. Run by scripts/rules.tcl.
+# the spacing beside wide metal. Run by layout/rules.tcl.
 
 source($input)
 report("Coltrac rule check", $report)

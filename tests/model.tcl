@@ -1,6 +1,6 @@
 # Tests of the model's fit, its output reader and its testbench, sourced by run.tcl
-source [file join $root scripts fit.tcl]
-source [file join $root scripts model_sim.tcl]
+source [file join $root model fit.tcl]
+source [file join $root model model_sim.tcl]
 
 proc legendre_at {u} {
     list [expr {1.5 * $u ** 2 - 0.5}] [expr {2.5 * $u ** 3 - 1.5 * $u}] \

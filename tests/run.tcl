@@ -4,8 +4,8 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
-source [file join $root scripts rawfile.tcl]
-source [file join $root scripts measure.tcl]
+source [file join $root measure rawfile.tcl]
+source [file join $root measure measure.tcl]
 set pi [expr {acos(-1.0)}]
 
 # SCRATCH FOLDER
@@ -519,7 +519,7 @@ proc post_figures {script deck} {
     set here [pwd]
     cd $root_dir
     try {
-        set output [exec env SIGNOFF_DIR=$folder tclsh [file join scripts $script] 2>@1]
+        set output [exec env SIGNOFF_DIR=$folder tclsh [file join benches $script] 2>@1]
     } finally {
         cd $here
     }
@@ -540,7 +540,7 @@ proc post_refuses {script rawname case} {
     set here [pwd]
     cd $root_dir
     try {
-        set status [catch {exec env SIGNOFF_DIR=$folder tclsh [file join scripts $script] 2>@1}]
+        set status [catch {exec env SIGNOFF_DIR=$folder tclsh [file join benches $script] 2>@1}]
     } finally {
         cd $here
     }
@@ -740,8 +740,8 @@ test post-2.2 {every post step refuses a garbled raw file} -body {
 } -result {1 1 1 1 1 1 1 1 1 1}
 
 # OWN RULE CHECK
-source [file join $root scripts gds_layers.tcl]
-source [file join $root scripts rules.tcl]
+source [file join $root layout gds_layers.tcl]
+source [file join $root layout rules.tcl]
 
 proc rule_cases {} {
     global cases
@@ -818,7 +818,7 @@ test rules-2.1 {the rule check refuses a missing, empty or garbled layout} -body
 # in phase_margin, last in function, a tie in rx and the window's low edge in
 # ib_full_scale_pos. model_icarus was not measured, so its name comes from the case's
 # own configuration.
-source [file join $root scripts datasheet.tcl]
+source [file join $root doc datasheet.tcl]
 set datasheet_case [file join $cases datasheet]
 set datasheet_config [file join $datasheet_case coltrac.toml]
 
@@ -849,7 +849,7 @@ proc datasheet_script {spec} {
     global root_dir datasheet_config
     set out [file join $spec out]
     file delete -force $out
-    set status [catch {exec tclsh [file join $root_dir scripts datasheet.tcl] -run tests \
+    set status [catch {exec tclsh [file join $root_dir doc datasheet.tcl] -run tests \
         -config $datasheet_config -out $out $spec 2>@1} output]
     list $status $output [glob -nocomplain -directory $out *.rst]
 }
@@ -905,7 +905,7 @@ test datasheet-1.6 {the script writes both tables, named after the run} -body {
     file delete -force $out
     list $status [lindex $rows 0] [expr {[lsearch -exact $rows "   * - model_icarus"] > 0}] \
         [string match "*IQ_CODE1\n     - quiescent current, code 1\n     - uA\n     - 60\n     - 55\n     - 66\n*" $model]
-} -result {0 {.. Written by scripts/datasheet.tcl from table.md and values.csv of the run "tests". Changes belong in the script.} 1 1}
+} -result {0 {.. Written by doc/datasheet.tcl from table.md and values.csv of the run "tests". Changes belong in the script.} 1 1}
 
 test datasheet-2.1 {an empty table.md is refused and nothing is written} -body {
     datasheet_refuses [datasheet_variant empty_table table.md \n] {*table.md: empty*}

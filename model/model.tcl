@@ -1,7 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-source [file join $here rawfile.tcl]
-source [file join $here measure.tcl]
+source [file join $root measure rawfile.tcl]
+source [file join $root measure measure.tcl]
 source [file join $here fit.tcl]
 source [file join $here model_sim.tcl]
 

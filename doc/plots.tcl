@@ -1,9 +1,9 @@
 set here [file dirname [file normalize [info script]]]
-source [file join $here rawfile.tcl]
-source [file join $here measure.tcl]
+set root [file dirname $here]
+source [file join $root measure rawfile.tcl]
+source [file join $root measure measure.tcl]
 source [file join $here datasheet.tcl]
 
-set root [file dirname $here]
 set runs [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build signoff coltrac spec]}]
 set output [file join $root doc plots]
 set work [file join $root build plots]

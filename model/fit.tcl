@@ -1,6 +1,6 @@
 package require Tcl 8.6
 package provide coltrac::fit 1.0
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure measure.tcl]
 
 namespace eval fit {
     namespace export legendre transfer x_port two_poles largest_difference model_output

@@ -1,6 +1,6 @@
-set here [file dirname [file normalize [info script]]]
-source [file join $here rawfile.tcl]
-source [file join $here measure.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root measure rawfile.tcl]
+source [file join $root measure measure.tcl]
 
 set file [raw::bench_file loop.raw]
 set plots [raw::read $file]

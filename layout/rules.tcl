@@ -43,7 +43,7 @@ proc rules::check {path {folder ""}} {
 # MAIN
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] == 0} {
-        puts stderr "usage: tclsh scripts/rules.tcl LAYOUT.gds ..."
+        puts stderr "usage: tclsh layout/rules.tcl LAYOUT.gds ..."
         exit 2
     }
     set status 0

@@ -4,7 +4,7 @@ source [file join $here gds_layers.tcl]
 
 lassign $argv input output width
 if {$output eq "" || ![string is integer -strict $width]} {
-    puts stderr "usage: tclsh scripts/layout_picture.tcl FLAT.gds PICTURE.ppm WIDTH"
+    puts stderr "usage: tclsh layout/layout_picture.tcl FLAT.gds PICTURE.ppm WIDTH"
     exit 2
 }
 set shapes [gds::boundaries $input]

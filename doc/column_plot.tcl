@@ -1,7 +1,6 @@
-set here [file dirname [file normalize [info script]]]
-source [file join $here rawfile.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root measure rawfile.tcl]
 
-set root [file dirname $here]
 set output [file join $root doc plots]
 set work [file join $root build plots]
 file mkdir $output $work

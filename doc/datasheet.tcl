@@ -1,6 +1,6 @@
 package require Tcl 8.6
 package require csv
-source [file join [file dirname [file normalize [info script]]] model_sim.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] model model_sim.tcl]
 
 namespace eval datasheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -417,14 +417,14 @@ proc datasheet::rows_rst {rows run} {
             [dict get $row worst] [dict get $row typical] $unit $status [dict get $row source]]
     }
     set headers {Row {What it is} Limit {Worst, where} {Typical (tt_3v3_27c)} Unit Status Source}
-    return ".. Written by scripts/datasheet.tcl from table.md and values.csv of the run \"$run\". Changes belong in the script.\n\n[list_table "Rows of the specification, $run" {12 26 9 14 11 5 8 10} $headers $cells]\n"
+    return ".. Written by doc/datasheet.tcl from table.md and values.csv of the run \"$run\". Changes belong in the script.\n\n[list_table "Rows of the specification, $run" {12 26 9 14 11 5 8 10} $headers $cells]\n"
 }
 
 # The model folder may be absent only while the model rows stand unmeasured.
 # Once any of them is measured, every corner of the run must have its parameter file.
 proc datasheet::model_rst {spec rows run} {
     variable parameters
-    set comment ".. Written by scripts/datasheet.tcl from the model parameters of the run \"$run\". Changes belong in the script."
+    set comment ".. Written by doc/datasheet.tcl from the model parameters of the run \"$run\". Changes belong in the script."
     set folder [file join $spec model]
     set measured [lmap row $rows {
         if {[dict get $row source] eq "extracted core" || [dict get $row status] eq "not measured"} continue
@@ -464,7 +464,7 @@ proc datasheet::write_text {path text} {
 
 # MAIN
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: tclsh scripts/datasheet.tcl ?-run NAME? ?-config FILE? ?-out FOLDER? ?SPEC?"
+    set usage "usage: tclsh doc/datasheet.tcl ?-run NAME? ?-config FILE? ?-out FOLDER? ?SPEC?"
     set options [dict create -run "make check" -config [file join $datasheet::root signoff coltrac.toml] \
         -out [file join $datasheet::root doc]]
     set spec [file join $datasheet::root build signoff coltrac spec]

@@ -430,7 +430,7 @@ append text "and the headroom that the circuit plan relies on has to hold at the
 append text "All figures are schematic-level DC simulations of the kit's PSP 103.6 models in ngspice.\n"
 append text "They include no layout parasitics and no mismatch.\n\n"
 append text "We regenerate the note with ``make devices``.\n"
-append text "It runs ``scripts/devices.tcl`` on the decks in ``benches/devices``, keeps its runs under ``build/devices`` and rewrites this file,\n"
+append text "It runs ``doc/devices.tcl`` on the decks in ``benches/devices``, keeps its runs under ``build/devices`` and rewrites this file,\n"
 append text "so changes belong in the script and not here.\n\n"
 
 append text "Set-up\n------\n\n"

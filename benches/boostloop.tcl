@@ -1,6 +1,6 @@
-set here [file dirname [file normalize [info script]]]
-source [file join $here rawfile.tcl]
-source [file join $here measure.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root measure rawfile.tcl]
+source [file join $root measure measure.tcl]
 
 set plots [raw::read [raw::bench_file boostloop.raw]]
 if {[llength $plots] != 4} {

@@ -75,13 +75,13 @@ The project needs `signoff`, the sign-off command installed on the machine, besi
 | Path | Content |
 |---|---|
 | xschem/ | the six leaf cells |
-| layout/ | one Magic Tcl script for each drawn cell |
+| layout/ | one Magic Tcl script for each drawn cell, the GDS layer helpers, the pictures of the cells and the driver of the own runset |
 | rules/ | the project's own runset for LU.b and the wide-line spacing |
 | spice/coltrac.spice | the top, with the loop breaks one level above the leaves |
-| model/ | the real-number SystemVerilog model and its self-checking testbench |
-| benches/ | ngspice decks of the signoff benches, and the device sweeps |
-| scripts/ | raw-file reader, measurements, post steps, the model bench and its fit, plots and the datasheet's tables, in Tcl |
+| model/ | the real-number SystemVerilog model and its self-checking testbench, the model bench, its fit and its runs in Icarus Verilog and Verilator |
+| benches/ | ngspice decks of the signoff benches, each with its post step in Tcl beside it, and the device sweeps |
+| measure/ | the raw-file reader and the measurements that the post steps share |
 | tests/ | tests of the measurement scripts, the rule check, the model's fit and testbench and the datasheet script, with their inputs in tests/cases, and the planted circuit and layout faults in tests/faults |
 | crossings/ | the configuration of the crossing run outside CI |
 | signoff/ | configurations (the whole circuit, kind models; the drawn output stage, kind analog), the locked limits and the pending list |
-| doc/ | datasheet, design notes, model, error budget, design review, failures, device table, measurements, crossings and long mismatch runs |
+| doc/ | datasheet, design notes, model, error budget, design review, failures, device table, measurements, crossings and long mismatch runs, with the scripts that write the device table, the plots and the datasheet's tables |
