@@ -2,7 +2,7 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 export PDK := ihp-sg13g2
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
-LEAVES := coltrac_input coltrac_output coltrac_comp_lower coltrac_comp_upper coltrac_bias coltrac_boost
+LEAVES := coltrac_input coltrac_output coltrac_comp_lower coltrac_comp_upper coltrac_bias coltrac_column_bias coltrac_boost
 
 netlist: $(LEAVES:%=build/netlist/%.spice) $(LEAVES:%=build/lvs/%.spice)
 

@@ -7,10 +7,7 @@ E {}
 C {iopin.sym} -400 -520 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -490 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -460 0 0 {name=p3 lab=IREF}
-C {opin.sym} -400 -430 0 0 {name=p4 lab=VR}
-C {opin.sym} -400 -400 0 0 {name=p5 lab=VBN}
-C {opin.sym} -400 -370 0 0 {name=p6 lab=VBP}
-C {opin.sym} -400 -340 0 0 {name=p7 lab=VBPC}
+C {iopin.sym} -400 -430 0 0 {name=p4 lab=IB[15:0]}
 T {IREF STACK} -160 -300 0 0 0.4 0.4 {}
 T {IREF runs through both diodes} -170 -270 0 0 0.25 0.25 {}
 T {top node is the NMOS cascode gate} -170 -250 0 0 0.25 0.25 {}
@@ -39,74 +36,10 @@ C {lab_pin.sym} 20 -70 0 1 {name=l6 lab=VBN}
 C {lab_pin.sym} 20 -10 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -40 0 1 {name=l8 lab=VSS}
 T {IREF diode, 10 uA} 60 -40 0 0 0.25 0.25 {}
-T {NMOS CASCODE MIRROR} 280 -300 0 0 0.4 0.4 {}
-T {half of IREF into VBP} 300 -100 0 0 0.25 0.25 {}
-T {drain held one Vgs up} 300 -250 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 -180 0 0 {name=MN1C
-l=4u
-w=20u
-ng=2
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 240 -180 0 0 {name=l9 lab=IREF}
-C {lab_pin.sym} 280 -210 0 1 {name=l10 lab=VBP}
-C {lab_pin.sym} 280 -150 0 1 {name=l11 lab=N1C}
-C {lab_pin.sym} 280 -180 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 -40 0 0 {name=MN1
-l=4u
-w=20u
-ng=2
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 240 -40 0 0 {name=l13 lab=VBN}
-C {lab_pin.sym} 280 -70 0 1 {name=l14 lab=N1C}
-C {lab_pin.sym} 280 -10 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 280 -40 0 1 {name=l16 lab=VSS}
-T {VBP} 280 -520 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 -420 0 0 {name=MP0
-l=4u
-w=40u
-ng=4
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 240 -420 0 0 {name=l17 lab=VBP}
-C {lab_pin.sym} 280 -450 0 1 {name=l18 lab=VDD}
-C {lab_pin.sym} 280 -390 0 1 {name=l19 lab=VBP}
-C {lab_pin.sym} 280 -420 0 1 {name=l20 lab=VDD}
-T {VBP diode, 5 uA} 300 -470 0 0 0.25 0.25 {}
-T {PMOS CASCODE GATE} 560 -520 0 0 0.4 0.4 {}
-T {two Vsg down at 2.5 uA} 580 -490 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 540 -420 0 0 {name=MPP1
-l=4u
-w=20u
-ng=2
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 520 -420 0 0 {name=l21 lab=PP}
-C {lab_pin.sym} 560 -450 0 1 {name=l22 lab=VDD}
-C {lab_pin.sym} 560 -390 0 1 {name=l23 lab=PP}
-C {lab_pin.sym} 560 -420 0 1 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 540 -300 0 0 {name=MPP2
-l=4u
-w=20u
-ng=2
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 520 -300 0 0 {name=l25 lab=VBPC}
-C {lab_pin.sym} 560 -330 0 1 {name=l26 lab=PP}
-C {lab_pin.sym} 560 -270 0 1 {name=l27 lab=VBPC}
-C {lab_pin.sym} 560 -300 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 -40 0 0 {name=MNP
+T {ONE CASCODED SINK A COLUMN} 280 -300 0 0 0.4 0.4 {}
+T {a quarter of IREF, 2.5 uA, into each column's VBP diode} 300 -270 0 0 0.25 0.25 {}
+T {a current, so that rail drop along the row moves no gate} 300 -250 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 -180 0 0 {name=MOC[15:0]
 l=4u
 w=10u
 ng=1
@@ -114,79 +47,36 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 520 -40 0 0 {name=l29 lab=VBN}
-C {lab_pin.sym} 560 -70 0 1 {name=l30 lab=VBPC}
-C {lab_pin.sym} 560 -10 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 560 -40 0 1 {name=l32 lab=VSS}
-T {quarter of IREF} 600 -40 0 0 0.25 0.25 {}
-T {VR DIVIDER} 860 -520 0 0 0.4 0.4 {}
-C {sg13g2_pr/rhigh.sym} 880 -330 0 0 {name=R1
-w=1u
-l=380u
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
+C {lab_pin.sym} 240 -180 0 0 {name=l9 lab=IREF}
+C {lab_pin.sym} 280 -210 0 1 {name=l10 lab=IB[15:0]}
+C {lab_pin.sym} 280 -150 0 1 {name=l11 lab=NO[15:0]}
+C {lab_pin.sym} 280 -180 0 1 {name=l12 lab=VSS}
+T {cascode, so the copy ignores the column's VDD} 300 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 -40 0 0 {name=MO[15:0]
+l=4u
+w=10u
+ng=1
 m=1
-}
-C {lab_pin.sym} 880 -360 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 880 -300 0 1 {name=l34 lab=VR}
-C {sg13g2_pr/rhigh.sym} 880 -170 0 0 {name=R2
-w=1u
-l=380u
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 880 -200 0 1 {name=l35 lab=VR}
-C {lab_pin.sym} 880 -140 0 1 {name=l36 lab=VSS}
-T {3 uA divider, matched pair} 915 -390 0 0 0.25 0.25 {}
-T {3 uA divider, matched pair} 915 -115 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1060 -250 0 0 {name=CR
-model=cap_cmim
-w=36u
-l=36u
-m=1
+model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1060 -280 0 1 {name=l37 lab=VR}
-C {lab_pin.sym} 1060 -220 0 1 {name=l38 lab=VSS}
-T {VR filter below 1 us} 1090 -175 0 0 0.25 0.25 {}
+C {lab_pin.sym} 240 -40 0 0 {name=l13 lab=VBN}
+C {lab_pin.sym} 280 -70 0 1 {name=l14 lab=NO[15:0]}
+C {lab_pin.sym} 280 -10 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 280 -40 0 1 {name=l16 lab=VSS}
 T {WIRE LOADS (ESTIMATES)} -160 100 0 0 0.4 0.4 {}
-C {capa.sym} -120 190 0 0 {name=CW_VR
-m=1
-value=20f
-lvs_ignore=open
-}
-C {lab_pin.sym} -120 160 0 0 {name=l39 lab=VR}
-C {lab_pin.sym} -120 220 0 0 {name=l40 lab=VSS}
-C {capa.sym} 40 190 0 0 {name=CW_VBP
-m=1
-value=30f
-lvs_ignore=open
-}
-C {lab_pin.sym} 40 160 0 0 {name=l41 lab=VBP}
-C {lab_pin.sym} 40 220 0 0 {name=l42 lab=VSS}
+T {gate lines along sixteen sinks} -160 130 0 0 0.25 0.25 {}
 C {capa.sym} 200 190 0 0 {name=CW_IREF
 m=1
-value=30f
+value=60f
 lvs_ignore=open
 }
-C {lab_pin.sym} 200 160 0 0 {name=l43 lab=IREF}
-C {lab_pin.sym} 200 220 0 0 {name=l44 lab=VSS}
+C {lab_pin.sym} 200 160 0 0 {name=l17 lab=IREF}
+C {lab_pin.sym} 200 220 0 0 {name=l18 lab=VSS}
 C {capa.sym} 360 190 0 0 {name=CW_VBN
 m=1
-value=20f
+value=60f
 lvs_ignore=open
 }
-C {lab_pin.sym} 360 160 0 0 {name=l45 lab=VBN}
-C {lab_pin.sym} 360 220 0 0 {name=l46 lab=VSS}
-C {capa.sym} 520 190 0 0 {name=CW_VBPC
-m=1
-value=20f
-lvs_ignore=open
-}
-C {lab_pin.sym} 520 160 0 0 {name=l47 lab=VBPC}
-C {lab_pin.sym} 520 220 0 0 {name=l48 lab=VSS}
+C {lab_pin.sym} 360 160 0 0 {name=l19 lab=VBN}
+C {lab_pin.sym} 360 220 0 0 {name=l20 lab=VSS}
