@@ -723,21 +723,37 @@ test post-1.12 {overrange times the slower recovery in either order} -body {
             x_excursion_pos_mv 150.0 x_excursion_neg_mv 250.0] 0.002]
 } -result {}
 
+# ARRAY START-UP
+# Each column settles in tau ln(step / 2 uA) after the ramp. Column 2 is the last with
+# 0.8 us ln 75, column 1 comes up from below and the last column is the quickest.
+test post-1.13 {array_start times the slowest column whatever its place and side} -body {
+    set figures [post_figures array_start.tcl post_array_start.cir]
+    concat [figures_off $figures [dict create settle_us [expr {0.8 * log(75.0)}] settle_column 2] 0.002] \
+        [figures_off $figures {vxy_end_mv 6.0 function_end_ua 1.2} 0.005]
+} -result {}
+
+# Column 1 is 5.8 uA off the mean of its last 1 us when the run ends, so it has not
+# settled and takes the whole 10 us after the ramp.
+test post-1.14 {array_start gives a column that has not settled by the end the whole record} -body {
+    set figures [post_figures array_start.tcl post_array_start_stuck.cir]
+    figures_off $figures {settle_us 10.0 settle_column 1} 0.002
+} -result {}
+
 set post_steps {convey.tcl convey.raw ac.tcl ac.raw loop.tcl loop.raw startup.tcl startup.raw
     thd.tcl thd.raw step.tcl step.raw tailstep.tcl tailstep.raw column.tcl column.raw
-    overrange.tcl overrange.raw boostloop.tcl boostloop.raw}
+    overrange.tcl overrange.raw boostloop.tcl boostloop.raw array_start.tcl array_start.raw}
 
 test post-2.1 {every post step refuses an empty raw file} -body {
     lmap {script rawname} $post_steps {
         post_refuses $script $rawname empty.txt
     }
-} -result {1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1}
 
 test post-2.2 {every post step refuses a garbled raw file} -body {
     lmap {script rawname} $post_steps {
         post_refuses $script $rawname non_numeric.txt
     }
-} -result {1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1}
 
 # OWN RULE CHECK
 source [file join $root layout gds_layers.tcl]
