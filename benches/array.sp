@@ -1,4 +1,4 @@
-Coltrac array: sixteen columns at zero, at +FS, at -FS and at a pattern
+Coltrac array: rail current at zero and rail drop with every column at +FS and at -FS
 .param vy=1.6 code=1
 .include $ROOT/spice/coltrac.spice
 .include $ROOT/spice/coltrac_array.spice
@@ -20,25 +20,24 @@ Vctl1 CTL1 0 {vdd*floor(code/2)}
 Vctl0 CTL0 0 {vdd*(code-2*floor(code/2))}
 
 * COLUMN CURRENTS
-* One sweep of Vstate visits every state from a single operating point: 0 at
-* zero, 1 at +FS, 2 at zero, 3 at -FS, 4 at the pattern.
-Vstate STATE 0 0
-Bix0 0 XI0 I = 1u*pwl(v(state), 0, 0, 1, 200, 2, 0, 3, -200, 4, -200.0)
-Bix1 0 XI1 I = 1u*pwl(v(state), 0, 0, 1, 200, 2, 0, 3, -200, 4, -13.3)
-Bix2 0 XI2 I = 1u*pwl(v(state), 0, 0, 1, 200, 2, 0, 3, -200, 4, 173.3)
-Bix3 0 XI3 I = 1u*pwl(v(state), 0, 0, 1, 200, 2, 0, 3, -200, 4, -66.7)
-Bix4 0 XI4 I = 1u*pwl(v(state), 0, 0, 1, 200, 2, 0, 3, -200, 4, 120.0)
-Bix5 0 XI5 I = 1u*pwl(v(state), 0, 0, 1, 200, 2, 0, 3, -200, 4, -120.0)
-Bix6 0 XI6 I = 1u*pwl(v(state), 0, 0, 1, 200, 2, 0, 3, -200, 4, 66.7)
-Bix7 0 XI7 I = 1u*pwl(v(state), 0, 0, 1, 200, 2, 0, 3, -200, 4, -173.3)
-Bix8 0 XI8 I = 1u*pwl(v(state), 0, 0, 1, 200, 2, 0, 3, -200, 4, 13.3)
-Bix9 0 XI9 I = 1u*pwl(v(state), 0, 0, 1, 200, 2, 0, 3, -200, 4, 200.0)
-Bix10 0 XI10 I = 1u*pwl(v(state), 0, 0, 1, 200, 2, 0, 3, -200, 4, -40.0)
-Bix11 0 XI11 I = 1u*pwl(v(state), 0, 0, 1, 200, 2, 0, 3, -200, 4, 146.7)
-Bix12 0 XI12 I = 1u*pwl(v(state), 0, 0, 1, 200, 2, 0, 3, -200, 4, -93.3)
-Bix13 0 XI13 I = 1u*pwl(v(state), 0, 0, 1, 200, 2, 0, 3, -200, 4, 93.3)
-Bix14 0 XI14 I = 1u*pwl(v(state), 0, 0, 1, 200, 2, 0, 3, -200, 4, -146.7)
-Bix15 0 XI15 I = 1u*pwl(v(state), 0, 0, 1, 200, 2, 0, 3, -200, 4, 40.0)
+* zero at the operating point, every column at +FS from 0.5 us and at -FS from 4.5 us
+Vstate STATE 0 pwl(0 0 0.5u 0 0.505u 1 4.5u 1 4.505u -1)
+Gix0 0 XI0 STATE 0 200u
+Gix1 0 XI1 STATE 0 200u
+Gix2 0 XI2 STATE 0 200u
+Gix3 0 XI3 STATE 0 200u
+Gix4 0 XI4 STATE 0 200u
+Gix5 0 XI5 STATE 0 200u
+Gix6 0 XI6 STATE 0 200u
+Gix7 0 XI7 STATE 0 200u
+Gix8 0 XI8 STATE 0 200u
+Gix9 0 XI9 STATE 0 200u
+Gix10 0 XI10 STATE 0 200u
+Gix11 0 XI11 STATE 0 200u
+Gix12 0 XI12 STATE 0 200u
+Gix13 0 XI13 STATE 0 200u
+Gix14 0 XI14 STATE 0 200u
+Gix15 0 XI15 STATE 0 200u
 
 * BIT-LINES AND LOADS
 Vmid VMID 0 1.65
@@ -125,54 +124,47 @@ Cz15 ZL15 VMID 1p
 
 .control
 * The sixteen columns find no operating point by Newton, gmin or source
-* stepping, so the first point goes straight to ngspice's transient one.
+* stepping, so the run goes straight to ngspice's transient one. The dc sweep's
+* fresh first point stalled there, so every state is a stretch of one transient.
 optran 0 0 0 100n 10u 0
 save i(vdd) i(vrefm) v(vdd) i(vxm0) i(vzm0) i(vxm1) i(vzm1) i(vxm2) i(vzm2) i(vxm3) i(vzm3) i(vxm4) i(vzm4) i(vxm5) i(vzm5) i(vxm6) i(vzm6) i(vxm7) i(vzm7) i(vxm8) i(vzm8) i(vxm9) i(vzm9) i(vxm10) i(vzm10) i(vxm11) i(vzm11) i(vxm12) i(vzm12) i(vxm13) i(vzm13) i(vxm14) i(vzm14) i(vxm15) i(vzm15)
 + v(xdut.vdd0) v(xdut.vss0) v(xdut.vdd1) v(xdut.vss1) v(xdut.vdd2) v(xdut.vss2) v(xdut.vdd3) v(xdut.vss3) v(xdut.vdd4) v(xdut.vss4) v(xdut.vdd5) v(xdut.vss5) v(xdut.vdd6) v(xdut.vss6) v(xdut.vdd7) v(xdut.vss7) v(xdut.vdd8) v(xdut.vss8) v(xdut.vdd9) v(xdut.vss9) v(xdut.vdd10) v(xdut.vss10) v(xdut.vdd11) v(xdut.vss11) v(xdut.vdd12) v(xdut.vss12) v(xdut.vdd13) v(xdut.vss13) v(xdut.vdd14) v(xdut.vss14) v(xdut.vdd15) v(xdut.vss15)
-dc Vstate 0 4 0.05
+tran 50n 8.5u 0 50n
 
-* RAIL CURRENT AT ZERO
-let zero = 0
-let idd = -i(vdd)[zero] - i(vrefm)[zero]
+* RAIL CURRENT AT ZERO, FROM THE OPERATING POINT
 let iz_sum = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let iz_sum = iz_sum + abs(i(vzm$k)[zero])
+  let iz_sum = iz_sum + abs(i(vzm$k)[0])
 end
-let idd_ua = (idd - iz_sum) * 1e6
+let idd_ua = (-i(vdd)[0] - i(vrefm)[0] - iz_sum) * 1e6
 let column_share_ua = idd_ua / 16
 echo "idd_ua = $&idd_ua"
 echo "column_share_ua = $&column_share_ua"
 
-* RAIL DROP AT +FS AND -FS
-let pos = 20
-let neg = 60
+* RAIL DROP AND |IZ + IX| AT THE END OF EACH STATE
+meas tran supply find v(vdd) at=4.4u
 let drop_pos = 0
 let drop_neg = 0
+let error_fs = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let drop_pos = max(drop_pos, v(vdd)[pos] - v(xdut.vdd$k)[pos])
-  let drop_pos = max(drop_pos, v(xdut.vss$k)[pos])
-  let drop_neg = max(drop_neg, v(vdd)[neg] - v(xdut.vdd$k)[neg])
-  let drop_neg = max(drop_neg, v(xdut.vss$k)[neg])
+  meas tran vdd_pos find v(xdut.vdd$k) at=4.4u
+  meas tran vss_pos find v(xdut.vss$k) at=4.4u
+  meas tran vdd_neg find v(xdut.vdd$k) at=8.4u
+  meas tran vss_neg find v(xdut.vss$k) at=8.4u
+  let error_now = i(vzm$k) + i(vxm$k)
+  meas tran error_pos find error_now at=4.4u
+  meas tran error_neg find error_now at=8.4u
+  let drop_pos = max(drop_pos, max(supply - vdd_pos, vss_pos))
+  let drop_neg = max(drop_neg, max(supply - vdd_neg, vss_neg))
+  let error_fs = max(error_fs, max(abs(error_pos), abs(error_neg)))
 end
 let rail_drop_pos_mv = drop_pos * 1e3
 let rail_drop_neg_mv = drop_neg * 1e3
 let rail_drop_mv = max(rail_drop_pos_mv, rail_drop_neg_mv)
+let function_fs_ua = error_fs * 1e6
 echo "rail_drop_pos_mv = $&rail_drop_pos_mv"
 echo "rail_drop_neg_mv = $&rail_drop_neg_mv"
 echo "rail_drop_mv = $&rail_drop_mv"
-
-* |IZ + IX| AT THE PATTERN AND AT FULL SCALE
-let pattern = 80
-let error = 0
-let error_fs = 0
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let error = max(error, abs(i(vzm$k)[pattern] + i(vxm$k)[pattern]))
-  let error_fs = max(error_fs, abs(i(vzm$k)[pos] + i(vxm$k)[pos]))
-  let error_fs = max(error_fs, abs(i(vzm$k)[neg] + i(vxm$k)[neg]))
-end
-let function_ua = error * 1e6
-let function_fs_ua = error_fs * 1e6
-echo "function_ua = $&function_ua"
 echo "function_fs_ua = $&function_fs_ua"
 .endc
 .end

@@ -9,7 +9,10 @@ Figures of the real-number model are in doc/model.rst, and none appears here.
 Operating point
 ---------------
 
-We bias every block from IREF = 10 uA, which runs through the bias block's two stacked diodes (MC over MN0), so that the IREF pin sits two Vgs up and serves as the NMOS cascode gate.
+IREF = 10 uA runs through the bias block's two stacked diodes (MC over MN0), and the block sinks a quarter of it, 2.5 uA, out of each column through a cascoded copy (MOC over MO).
+In the column that current sets the PMOS diode MP0 (VBP), a copy of it sets a stacked NMOS pair whose top is the cascode gate VCN and whose bottom is VBN, and an NMOS leg sets the PMOS cascode gate VBPC (coltrac_column_bias).
+Each diode runs at the current density of the diode it replaced, so every branch current of the column is as before.
+The single conveyor is one column on the same bias block, with the other fifteen sinks on VSS, where they carry no current.
 The FCS tails idle at IB = 65 to 67 uA over the four corners, the series current at IB/3.
 At ±200 uA the dynamic bias lifts IB to 264 to 323 uA over the four corners and the Y range (convey bench, ``make check``), against a 260 to 320 uA window that keeps the weak side of each FCS pair above 30 uA. Only ff_3v6_m40c at +200 uA and Vy = 1.2 V lies above it.
 The rail current at Ix = 0 is 195 uA at tt_3v3_27c, less IREF and the load (idle bench, ``make check``), of which the boost takes 8 uA.
@@ -176,3 +179,35 @@ Start-up
 The startup bench ramps VDD, IREF, Y, the code pins and the load's mid-rail in 10 us, with the column current at its set value from the start, and times both tails (three quarters of each strap's current) to within 1 % of their final values.
 
 .. image:: plots/startup.png
+
+Array of sixteen columns
+------------------------
+
+The array (spice/coltrac_array.spice) places sixteen columns at a 330 um pitch with one bias block between columns 7 and 8.
+Every column keeps its own input stage, output stage, amplifiers, boost, bias diodes and VR divider, on its own rails, and only IREF, Y and the code pins are shared.
+
+Bias distribution
+~~~~~~~~~~~~~~~~~
+
+A gate voltage sent 2.6 mm along a rail that drops a few millivolts would carry the drop into every mirror, so the bias block sends a current to each column and the column makes its gate voltages from its own diodes on its own rails.
+The sinks are cascoded, so a column's VDD does not move its current.
+The copy into the NMOS stack (MPN) has no cascode, because a cascode gate taken from VBPC would close a loop through VBN with a second, zero-current state.
+Its drain moves with VDD, which adds a little to the idle current's supply dependence (stretch row idle_ib_supply).
+
+Each column keeps its 3 uA divider and its filter capacitor on VR.
+One shared VR would take the kickback of fifteen columns through the gate-source capacitance of M12 and M14, and sixteen filters on one divider would lag the supply ramp by microseconds.
+
+Rails and lines
+~~~~~~~~~~~~~~~
+
+The rails are TopMetal1 straps, 20 um wide, fed at both ends of the row.
+At the kit's worst sheet resistance of 21 mOhm/sq that is 0.35 Ohm a pitch.
+With every column at full scale, each rail carries about 7.5 mA, and a strap fed at both ends drops I R / 8 at its middle, about 3 mV.
+The bias lines are Metal3, 0.5 um wide, up to 2.5 mm long, which gives up to 0.5 kOhm and 150 fF a line; they carry a DC current into a diode, so neither matters beyond start-up.
+Y runs in Metal3, 1 um wide, from the middle of the row.
+The generator spice/coltrac_array.tcl holds these estimates beside the values it writes.
+
+Figures
+~~~~~~~
+
+ARRAY_FIGURES
