@@ -20,8 +20,8 @@ Vctl1 CTL1 0 {vdd*floor(code/2)}
 Vctl0 CTL0 0 {vdd*(code-2*floor(code/2))}
 
 * COLUMN CURRENTS
-* zero at the operating point, every column at +FS from 0.5 us and at -FS from 4.5 us
-Vstate STATE 0 pwl(0 0 0.5u 0 0.505u 1 4.5u 1 4.505u -1)
+* zero until 3 us, every column at +FS from 3 us and at -FS from 7 us
+Vstate STATE 0 pwl(0 0 3u 0 3.005u 1 7u 1 7.005u -1)
 Gix0 0 XI0 STATE 0 200u
 Gix1 0 XI1 STATE 0 200u
 Gix2 0 XI2 STATE 0 200u
@@ -129,31 +129,36 @@ Cz15 ZL15 VMID 1p
 optran 0 0 0 100n 10u 0
 save i(vdd) i(vrefm) v(vdd) i(vxm0) i(vzm0) i(vxm1) i(vzm1) i(vxm2) i(vzm2) i(vxm3) i(vzm3) i(vxm4) i(vzm4) i(vxm5) i(vzm5) i(vxm6) i(vzm6) i(vxm7) i(vzm7) i(vxm8) i(vzm8) i(vxm9) i(vzm9) i(vxm10) i(vzm10) i(vxm11) i(vzm11) i(vxm12) i(vzm12) i(vxm13) i(vzm13) i(vxm14) i(vzm14) i(vxm15) i(vzm15)
 + v(xdut.vdd0) v(xdut.vss0) v(xdut.vdd1) v(xdut.vss1) v(xdut.vdd2) v(xdut.vss2) v(xdut.vdd3) v(xdut.vss3) v(xdut.vdd4) v(xdut.vss4) v(xdut.vdd5) v(xdut.vss5) v(xdut.vdd6) v(xdut.vss6) v(xdut.vdd7) v(xdut.vss7) v(xdut.vdd8) v(xdut.vss8) v(xdut.vdd9) v(xdut.vss9) v(xdut.vdd10) v(xdut.vss10) v(xdut.vdd11) v(xdut.vss11) v(xdut.vdd12) v(xdut.vss12) v(xdut.vdd13) v(xdut.vss13) v(xdut.vdd14) v(xdut.vss14) v(xdut.vdd15) v(xdut.vss15)
-tran 50n 8.5u 0 50n
+tran 50n 11u 0 50n
 
-* RAIL CURRENT AT ZERO, FROM THE OPERATING POINT
+* RAIL CURRENT AT ZERO
+* The transient operating point stops at 10 us, before the slowest loops have
+* settled, so the current is read over the third microsecond after it.
+meas tran idd_avg avg i(vdd) from=2u to=3u
+meas tran iref_avg avg i(vrefm) from=2u to=3u
 let iz_sum = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let iz_sum = iz_sum + abs(i(vzm$k)[0])
+  meas tran iz_avg avg i(vzm$k) from=2u to=3u
+  let iz_sum = iz_sum + abs(iz_avg)
 end
-let idd_ua = (-i(vdd)[0] - i(vrefm)[0] - iz_sum) * 1e6
+let idd_ua = (-idd_avg - iref_avg - iz_sum) * 1e6
 let column_share_ua = idd_ua / 16
 echo "idd_ua = $&idd_ua"
 echo "column_share_ua = $&column_share_ua"
 
 * RAIL DROP AND |IZ + IX| AT THE END OF EACH STATE
-meas tran supply find v(vdd) at=4.4u
+meas tran supply find v(vdd) at=6.9u
 let drop_pos = 0
 let drop_neg = 0
 let error_fs = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran vdd_pos find v(xdut.vdd$k) at=4.4u
-  meas tran vss_pos find v(xdut.vss$k) at=4.4u
-  meas tran vdd_neg find v(xdut.vdd$k) at=8.4u
-  meas tran vss_neg find v(xdut.vss$k) at=8.4u
+  meas tran vdd_pos find v(xdut.vdd$k) at=6.9u
+  meas tran vss_pos find v(xdut.vss$k) at=6.9u
+  meas tran vdd_neg find v(xdut.vdd$k) at=10.9u
+  meas tran vss_neg find v(xdut.vss$k) at=10.9u
   let error_now = i(vzm$k) + i(vxm$k)
-  meas tran error_pos find error_now at=4.4u
-  meas tran error_neg find error_now at=8.4u
+  meas tran error_pos find error_now at=6.9u
+  meas tran error_neg find error_now at=10.9u
   let drop_pos = max(drop_pos, max(supply - vdd_pos, vss_pos))
   let drop_neg = max(drop_neg, max(supply - vdd_neg, vss_neg))
   let error_fs = max(error_fs, max(abs(error_pos), abs(error_neg)))

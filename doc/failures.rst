@@ -253,3 +253,17 @@ Convey point lost to floating boost diodes
 - Symptom: the first whole run with the boost read 0.73 uA of error and residual at ss_3v0_m40c and Vy = 1.6 V (0.14 uA before), all of it at the single point Ix = -76 uA, and the convey bench's operating points needed ngspice's transient fallback at that corner.
 - Cause: with G inside its static range the boost's diodes (DA, NXA, DB, NXB) carry only leakage when cold, so their voltages are ill-conditioned and one sweep point stopped short of convergence.
 - Fix: keep-alive devices of about 10 nA (MNKA from VBN into DA, MPKB from VBP into DB), which the 1:1 turns carry on to NXA and NXB. The same convey runs then read 0.056 uA at ss_3v0_m40c with no fallback, and the boost's static current rose to at most 0.53 uA (ss_3v0_125c, Vy = 2.0 V), against 1 uA.
+
+Operating point of the array
+----------------------------
+
+- Symptom: the sixteen-column array found no operating point by Newton, gmin stepping or source stepping, and reached one only through ngspice's transient start after 3 min 47 s at tt_3v3_27c (a working deck, not kept). A dc sweep of the column currents from that start ran for more than 10 min without passing its first point.
+- Cause: a plain Newton attempt leaves the sixteen columns at a singular start, and a dc sweep makes that attempt before its transient start whatever optran says.
+- Fix: the array bench skips the dc sweep and visits zero, +FS and -FS as stretches of one transient after a single transient start (about 3 min CPU a corner). The crosstalk bench needs a dc sweep for the static shift and starts it with an idle event-driven instance, which sends the first point straight to the transient start.
+
+Unsettled transient start
+-------------------------
+
+- Symptom: the crosstalk bench's first dc point read the victim's Iz at -99.38 uA, while every later point read -100.03 uA, a false static shift of 0.64 uA against a 0.1 uA row.
+- Cause: ngspice's transient start returns the state at the end of its 10 us run, before the slowest loops have settled, and does not solve the operating point again from there.
+- Fix: in the crosstalk bench the event-driven instance changes state after the transient start, so that ngspice solves once more by Newton from it, and the dc point and the transient's level before the step then agree (-100.026 uA). The array bench reads the rail current over the third microsecond after the transient start instead of at its first point.
