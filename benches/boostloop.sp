@@ -19,6 +19,11 @@ Vxm XI X 0
 Vtx X XL dc 0 ac {tv_x}
 Itx 0 X dc 0 ac {ti_x}
 
+* The fresh operating points at a milliampere of column current end in ngspice's
+* transient start, which stops with a timestep too small under KLU and not under
+* Sparse.
+.options sparse
+
 .control
 * The ac plots are written as they come, because reset renumbers the plots.
 * The dynamic bias holds G within its static range up to far beyond full scale,

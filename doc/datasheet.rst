@@ -35,7 +35,7 @@ The pins are those of the top cell ``coltrac``.
      - Returns Iz = -Ix into the integrator.
    * - IREF
      - bias input
-     - Takes the 10 uA reference current. The pin sits two gate-source voltages above VSS and serves as the NMOS cascode gate.
+     - Takes the 10 uA reference current into the bias block, which sits two gate-source voltages above VSS.
    * - CTL1
      - digital input
      - Upper bit of the code, at rail levels (VSS or VDD).
@@ -56,13 +56,15 @@ Block diagram
                    Miller from X           M15/M16 gates ◄── coltrac_comp_lower ◄── D16, L
                                            M17/M18 gates ◄── coltrac_comp_upper ◄── D18, U
                       G, VR ──► coltrac_boost ──► extra tail current onto L and U
-    IREF ──► coltrac_bias ──► VBN, VBP, VBPC, cascode gate at IREF, VR = VDD/2
+    IREF ──► coltrac_bias ──IB, 2.5 uA──► coltrac_column_bias ──► VBN, VCN, VBP, VBPC, VR = VDD/2
 
 The input stage senses X against Y and drives G, which steers the output stage.
 Z carries the difference of the two tail currents, so Iz + Ix = I15 - I17.
 The two compensation amplifiers hold each tail mirror's input drain at its tail's drain, which cancels channel-length modulation between them.
 The boost adds equal currents to both tails once G leaves its static range by about 0.3 V, so that a full-scale column change is not held to the idle tail current while the dynamic bias catches up.
 It carries at most 1 uA in the static range and is off at every small-signal operating point.
+The bias block sinks a quarter of IREF out of the column, and the column makes every gate voltage from that current with its own diodes and its own VR divider (coltrac_column_bias).
+The single conveyor is one column of the array below on the same bias block, with one sink in use.
 
 Operating conditions
 --------------------
@@ -158,6 +160,83 @@ Code 1 is the default, and every row is judged at it unless the row names anothe
 
 The idle current of each code at each corner is the model parameter of that name in the model table below: the 3.3 V rail current at Ix = 0, less IREF and the load, from the model bench's operating point at that code.
 Only the default code is held to the specification's rail limit of 200 uA (row supply_current, at tt_3v3_27c). Codes 2 and 3 draw more by design, and every code conveys the full sweep at typical (row function_other_codes).
+
+Array of sixteen columns
+------------------------
+
+The array top ``coltrac_array`` (spice/coltrac_array.spice) holds sixteen columns at a 330 um pitch and one bias block between columns 7 and 8.
+Each column is the cell ``coltrac_column``, the same cell that the single conveyor uses, with its own input stage, output stage, amplifiers, boost, bias diodes and VR divider on its own rails.
+Only the reference, Y and the code pins are shared.
+
+::
+
+                       IREF
+                         │
+          ┌──────────────┴──────────────┐
+          │ coltrac_bias, 16 sinks      │  2.5 uA each, cascoded
+          └──┬─────┬──── ... ────┬─────┬┘
+             │IB0  │IB1          │IB14 │IB15    Metal3 lines, up to 2.5 mm
+          ┌──┴──┐┌─┴───┐     ┌───┴─┐┌──┴──┐
+          │col 0││col 1│ ... │col14││col15│    coltrac_column
+          └┬───┬┘└┬───┬┘     └┬───┬┘└┬───┬┘
+           X0  Z0 X1  Z1      X14 Z14 X15 Z15
+    VDD ══╪═════ TopMetal1 strap, 20 um, fed at both ends ═════╪══ VDD
+    VSS ══╪════════════════════════════════════════════════════╪══ VSS
+    Y ─── Metal3 line from the middle of the row to each column's Y
+
+.. list-table:: Pins of coltrac_array
+   :header-rows: 1
+   :widths: 14 18 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - Rails, each fed at both ends of the row.
+   * - Y
+     - input
+     - Bit-line voltage for every column.
+   * - IREF
+     - bias input
+     - The 10 uA reference for the whole array.
+   * - CTL1, CTL0
+     - digital input
+     - Code for every column, at rail levels.
+   * - X0 to X15
+     - current input
+     - Bit-line of each column.
+   * - Z0 to Z15
+     - current output
+     - Output of each column, Iz = -Ix.
+
+.. list-table:: Budget of one column
+   :header-rows: 1
+   :widths: 46 24 30
+
+   * - Item
+     - Figure
+     - Limit
+   * - Rail current at Ix = 0, with a sixteenth of the bias block
+     - 195.7 uA (array bench, tt_3v3_27c)
+     - 200 uA
+   * - of which the column's own bias diodes and VR divider
+     - about 13 uA (2.5 uA into VBP, 5 uA through the NMOS stack, 2.5 uA for VBPC and a 3 uA divider)
+     -
+   * - Bias block, less IREF
+     - nothing beyond the sinks, whose 2.5 uA each is counted in its column
+     - 40 uA for the block
+   * - Current in each rail at full scale
+     - about 470 uA, estimated from the tail, series and bias currents at +FS
+     -
+   * - Rail drop to the column, every column at +FS or -FS
+     - 5.34 mV (array bench, ss_3v0_m40c)
+     - 15 mV
+
+The array's rows are in the table below with their runs (array_function, array_rail_drop, array_supply, array_crosstalk_charge, array_crosstalk_static, array_startup and array_startup_operating_point).
+Every column settles within 3.40 us of the supply ramp with a pattern of currents across ±200 uA flowing (ss_3v0_m40c), and holds \|Iz + Ix\| within 0.18 uA at the end of that run.
+A resistive column beside fifteen that change by full scale together loses at most 0.0094 % of full-scale charge in the first microsecond, and its Iz moves by 0.0011 uA (ss_3v0_125c).
+The rail and bias-line resistances are estimates for TopMetal1 straps and Metal3 lines, written beside the values in the array's generator, spice/coltrac_array.tcl.
 
 Specification rows
 ------------------

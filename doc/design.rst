@@ -10,7 +10,7 @@ Operating point
 ---------------
 
 IREF = 10 uA runs through the bias block's two stacked diodes (MC over MN0), and the block sinks a quarter of it, 2.5 uA, out of each column through a cascoded copy (MOC over MO).
-In the column that current sets the PMOS diode MP0 (VBP), a copy of it sets a stacked NMOS pair whose top is the cascode gate VCN and whose bottom is VBN, and an NMOS leg sets the PMOS cascode gate VBPC (coltrac_column_bias).
+In the column that current sets the PMOS diode MP0 (VBP), a copy of twice that current sets a stacked NMOS pair whose top is the cascode gate VCN and whose bottom is VBN, and an NMOS leg sets the PMOS cascode gate VBPC (coltrac_column_bias).
 Each diode runs at the current density of the diode it replaced, so every branch current of the column is as before.
 The single conveyor is one column on the same bias block, with the other fifteen sinks on VSS, where they carry no current.
 The FCS tails idle at IB = 65 to 67 uA over the four corners, the series current at IB/3.
@@ -166,7 +166,8 @@ Operating point with the boost
 
 With the boost in, ngspice's direct solve at Ix = ±200 uA lands on the working state at every corner and Vy = 1.2 and 2.0 V, without the transient fallback, except at ss_3v0_m40c and +200 uA, where gmin and source stepping still fail and the transient start finds the working state (a working deck with a plain operating point, not kept).
 A tail that is off leaves G at a rail, where the boost conducts fully, so the direct solve no longer finds the dead state with every tail off.
-The ac, loop and supply benches keep their transient start, because one corner still needs it and the start costs little. The boostloop bench solves its operating points directly, because a transient start failed there at ff_3v6_m40c with a timestep too small.
+Every bench runs under ngspice's KLU solver (signoff/coltrac.toml, [spice] options), which ran the idle bench in 14 s against 35 s under Sparse at tt_3v3_27c with the same rail current to the last digit printed, and the convey bench at ss_3v0_m40c with the figures of the run before it.
+The ac, loop and supply benches keep their transient start, because one corner still needs it and the start costs little. The boostloop bench asks for no transient start, because one failed there at ff_3v6_m40c with a timestep too small. Since the column's own bias diodes came in, its fresh operating points at the boost's half current fall back on ngspice's transient start, which succeeds under Sparse and not under KLU, so that bench alone runs on Sparse (doc/failures.rst).
 
 Measured on the column bench (``make check``), X's inductance at Ix = 0 is 16 to 34 uH, and the 20 uA step loses 2.0 to 2.9 % of its own charge against a floor dI L / R_col of 0.8 to 1.4 %. About 1.2 to 1.5 points of the difference are X's static offset across the column, which the bench prints and does not subtract.
 A full-scale change loses 4.2 to 6.0 % over the first microsecond (the row's limit is 5 %) and 14 to 26 % over the first 200 ns.
@@ -193,6 +194,7 @@ A gate voltage sent 2.6 mm along a rail that drops a few millivolts would carry 
 The sinks are cascoded, so a column's VDD does not move its current.
 The copy into the NMOS stack (MPN) has no cascode, because a cascode gate taken from VBPC would close a loop through VBN with a second, zero-current state.
 Its drain moves with VDD, which adds a little to the idle current's supply dependence (stretch row idle_ib_supply).
+The diodes run at the old current density, so their gate voltages are as before, but VBN now sits on a diode of half the old current, which the boost's output devices kick at the boost loop's crossover. With the stack at 2.5 uA the boost loop's margin fell from 46.7 to 41.5 deg at ss_3v0_m40c. The stack now runs at 5 uA, with about 4 pF of MIM on VBN (three 30 um units), which gives 48.0 deg there and costs 2.5 uA of rail current (doc/failures.rst).
 
 Each column keeps its 3 uA divider and its filter capacitor on VR.
 One shared VR would take the kickback of fifteen columns through the gate-source capacitance of M12 and M14, and sixteen filters on one divider would lag the supply ramp by microseconds.
@@ -210,4 +212,14 @@ The generator spice/coltrac_array.tcl holds these estimates beside the values it
 Figures
 ~~~~~~~
 
-ARRAY_FIGURES
+The figures below come from ``make check``, with the three drawn cells extracted and the bias blocks, input stage and boost as schematics, as for the single conveyor.
+
+- Start-up (array_start bench, Vy = 2.0 V, the pattern flowing): every column's Iz stays within 2 uA of its final value from 0.02 to 3.40 us after the 10 us ramp, the slowest at ss_3v0_m40c, against 5 us. X ends at most 0.89 mV from Y.
+- Function: at the end of that run \|Iz + Ix\| is at most 0.18 uA in any column (ss_3v0_125c), against 3 uA.
+- Rail drop (array bench): with every column at +FS and then at -FS each rail drops by at most 5.34 mV at ss_3v0_m40c and 5.59 mV at tt_3v3_27c, against 15 mV, and \|Iz + Ix\| stays within 0.27 uA.
+- Rail current: 3131 uA at Ix = 0 at tt_3v3_27c, less IREF, so 195.7 uA a column with its share of the bias block, against 16 x 200 uA.
+- Crosstalk (array_crosstalk bench): a resistive victim (column 8 at +100 uA) loses at most 0.0094 % of full-scale charge in the microsecond after the other fifteen go from 0 to +FS or back (ss_3v0_125c), and its Iz shifts by 0.0011 uA, against 0.2 % and 0.1 uA. Its X moves by up to 22 mV.
+
+The slowest column at start-up is one that sinks full scale while the supply ramps.
+Its X sits 1 to 1.8 V below Y until late in the ramp, Iz overshoots to about three times its final value as the loop takes hold, and the last few microamperes then fade slowly (a working run of the same bench at ss_3v0_m40c).
+The crosstalk is small because every column keeps its own rails' view of VR and its bias, so the aggressors reach the victim only through the 5 mV of common rail drop.

@@ -267,3 +267,26 @@ Unsettled transient start
 - Symptom: the crosstalk bench's first dc point read the victim's Iz at -99.38 uA, while every later point read -100.03 uA, a false static shift of 0.64 uA against a 0.1 uA row.
 - Cause: ngspice's transient start returns the state at the end of its 10 us run, before the slowest loops have settled, and does not solve the operating point again from there.
 - Fix: in the crosstalk bench the event-driven instance changes state after the transient start, so that ngspice solves once more by Newton from it, and the dc point and the transient's level before the step then agree (-100.026 uA). The array bench reads the rail current over the third microsecond after the transient start instead of at its first point.
+
+Boost loop operating points under KLU
+-------------------------------------
+
+- Symptom: with the KLU solver set for every run, the boostloop bench found no operating point at the boost's half current at three corners (tt_3v3_27c, ss_3v0_m40c, ss_3v0_125c). Newton, gmin and source stepping failed, and ngspice's transient start then stopped with a timestep too small (``make check`` of the array's first whole run).
+- Cause: with the column's new bias chain the direct solve no longer converges at 0.7 to 1.5 mA of column current, and under KLU the transient start that follows fails as well. The same deck under Sparse reaches the working state through the transient start (a working deck at tt_3v3_27c, v(x) 1.6026 V, boost 99.98 uA). The netlist before the bias change converged under either solver.
+- Fix: the boostloop bench selects Sparse in its own deck (``.options sparse``), and every other bench keeps KLU, which runs the whole of CI in about two thirds of the CPU time.
+
+Boost loop margin after the bias change
+---------------------------------------
+
+- Symptom: with the column's own bias diodes, each at 2.5 uA, the boost loop's margin at ss_3v0_m40c fell from 46.7 to 41.5 deg (boostloop bench, +1.04 mA), against 45 deg. The other loops moved by about a degree.
+- Cause: VBN came from a 2.5 uA diode instead of a 10 uA one, at the same current density, so its impedance was four times higher, and the boost's output devices couple into it near the loop's crossover.
+- Attempts, each the boostloop and startup benches at ss_3v0_m40c on working trees:
+
+  1. 4 pF of MIM on VBN: 46.1 deg (start-up not run).
+  2. 8 pF on VBN: 47.4 deg, but the start-up at Ix = 0 took 6.26 us, because the 2.5 uA copy charges the capacitor for about 2.6 us.
+  3. The NMOS stack at 5 uA, no capacitor: 43.7 deg, start-up 3.20 us.
+  4. The stack at 5 uA with 4 pF on VBN: 48.0 deg, start-up 1.31 us (3.88 us with -200 uA flowing), rail current 198.2 uA at tt_3v3_27c.
+  5. The boost's VBN through 100 kOhm and 4 pF of its own, the stack at 2.5 uA: start-up 4.16 us; its margin is in the note below if the run finished.
+
+  Capacitors on VBP and on all four bias nodes made the operating points so slow to find that those runs were stopped after 14 min.
+- Fix: attempt 4. It leaves 1.8 uA of the single conveyor's 200 uA.

@@ -6,6 +6,12 @@ LEAVES := coltrac_input coltrac_output coltrac_comp_lower coltrac_comp_upper col
 
 netlist: $(LEAVES:%=build/netlist/%.spice) $(LEAVES:%=build/lvs/%.spice)
 
+# the array top is typed out by its generator and committed
+netlist: spice/coltrac_array.spice
+
+spice/coltrac_array.spice: spice/coltrac_array.tcl
+	tclsh spice/coltrac_array.tcl
+
 # xschem exits 1 with no netlist when its user folder is missing
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem

@@ -30,8 +30,8 @@ T {same density as the tails' VBP copies} 40 -470 0 0 0.25 0.25 {}
 T {NMOS STACK} 280 -560 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 -420 0 0 {name=MPN
 l=4u
-w=20u
-ng=2
+w=40u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -40,12 +40,12 @@ C {lab_pin.sym} 240 -420 0 0 {name=l6 lab=VBP}
 C {lab_pin.sym} 280 -450 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 280 -390 0 1 {name=l8 lab=VCN}
 C {lab_pin.sym} 280 -420 0 1 {name=l9 lab=VDD}
-T {IB copied into the stack} 300 -470 0 0 0.25 0.25 {}
+T {twice IB into the stack, 5 uA} 300 -470 0 0 0.25 0.25 {}
 T {no cascode, so no zero-current state} 300 -360 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 -180 0 0 {name=MC
 l=4u
-w=10u
-ng=1
+w=20u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -57,8 +57,8 @@ C {lab_pin.sym} 280 -180 0 1 {name=l13 lab=VSS}
 T {top node is the NMOS cascode gate} 300 -210 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 260 -40 0 0 {name=MN0
 l=4u
-w=10u
-ng=1
+w=20u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -67,7 +67,7 @@ C {lab_pin.sym} 240 -40 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 280 -70 0 1 {name=l15 lab=VBN}
 C {lab_pin.sym} 280 -10 0 1 {name=l16 lab=VSS}
 C {lab_pin.sym} 280 -40 0 1 {name=l17 lab=VSS}
-T {VBN diode, density of the old 10 uA diode} 300 -40 0 0 0.25 0.25 {}
+T {VBN diode at the density of the tails' copies} 300 -40 0 0 0.25 0.25 {}
 T {PMOS CASCODE GATE} 560 -560 0 0 0.4 0.4 {}
 T {two Vsg down at 2.5 uA} 580 -490 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 540 -420 0 0 {name=MPP1
@@ -179,3 +179,40 @@ lvs_ignore=open
 }
 C {lab_pin.sym} 520 160 0 0 {name=l44 lab=VBPC}
 C {lab_pin.sym} 520 220 0 0 {name=l45 lab=VSS}
+T {VBN DECOUPLING} 1260 -560 0 0 0.4 0.4 {}
+T {VBN at half the old diode current is softer,} 1260 -530 0 0 0.25 0.25 {}
+T {and the boost kicks it at its crossover;} 1260 -510 0 0 0.25 0.25 {}
+T {about 4 pF keeps the boost loop margin} 1260 -490 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 -400 0 0 {name=CDN1
+model=cap_cmim
+w=30u
+l=30u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 -430 0 1 {name=l47 lab=VBN}
+C {lab_pin.sym} 1280 -370 0 1 {name=l48 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1340 -400 0 0 {name=CDN2
+model=cap_cmim
+w=30u
+l=30u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1340 -430 0 1 {name=l49 lab=VBN}
+C {lab_pin.sym} 1340 -370 0 1 {name=l50 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1400 -400 0 0 {name=CDN3
+model=cap_cmim
+w=30u
+l=30u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1400 -430 0 1 {name=l51 lab=VBN}
+C {lab_pin.sym} 1400 -370 0 1 {name=l52 lab=VSS}
+C {lab_pin.sym} 1460 -430 0 1 {name=l53 lab=VBN}
+C {lab_pin.sym} 1460 -370 0 1 {name=l54 lab=VSS}
+C {lab_pin.sym} 1520 -430 0 1 {name=l55 lab=VBN}
+C {lab_pin.sym} 1520 -370 0 1 {name=l56 lab=VSS}
+C {lab_pin.sym} 1580 -430 0 1 {name=l57 lab=VBN}
+C {lab_pin.sym} 1580 -370 0 1 {name=l58 lab=VSS}
