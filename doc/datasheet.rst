@@ -218,7 +218,7 @@ Only the reference, Y and the code pins are shared.
      - Figure
      - Limit
    * - Rail current at Ix = 0, with a sixteenth of the bias block
-     - 195.7 uA (array bench, tt_3v3_27c)
+     - 198.2 uA (array bench, tt_3v3_27c)
      - 200 uA
    * - of which the column's own bias diodes and VR divider
      - about 13 uA (2.5 uA into VBP, 5 uA through the NMOS stack, 2.5 uA for VBPC and a 3 uA divider)
@@ -230,12 +230,12 @@ Only the reference, Y and the code pins are shared.
      - about 470 uA, estimated from the tail, series and bias currents at +FS
      -
    * - Rail drop to the column, every column at +FS or -FS
-     - 5.34 mV (array bench, ss_3v0_m40c)
+     - 5.37 mV (array bench, ss_3v0_m40c)
      - 15 mV
 
 The array's rows are in the table below with their runs (array_function, array_rail_drop, array_supply, array_crosstalk_charge, array_crosstalk_static, array_startup and array_startup_operating_point).
-Every column settles within 3.40 us of the supply ramp with a pattern of currents across ±200 uA flowing (ss_3v0_m40c), and holds \|Iz + Ix\| within 0.18 uA at the end of that run.
-A resistive column beside fifteen that change by full scale together loses at most 0.0094 % of full-scale charge in the first microsecond, and its Iz moves by 0.0011 uA (ss_3v0_125c).
+Every column settles within 3.42 us of the supply ramp with a pattern of currents across ±200 uA flowing (ss_3v0_m40c), and holds \|Iz + Ix\| within 0.18 uA at the end of that run.
+A resistive column beside fifteen that change by full scale together loses at most 0.0090 % of full-scale charge in the first microsecond, and its Iz moves by 0.0011 uA (ss_3v0_125c).
 The rail and bias-line resistances are estimates for TopMetal1 straps and Metal3 lines, written beside the values in the array's generator, spice/coltrac_array.tcl.
 
 Specification rows

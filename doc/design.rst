@@ -15,7 +15,7 @@ Each diode runs at the current density of the diode it replaced, so every branch
 The single conveyor is one column on the same bias block, with the other fifteen sinks on VSS, where they carry no current.
 The FCS tails idle at IB = 65 to 67 uA over the four corners, the series current at IB/3.
 At ±200 uA the dynamic bias lifts IB to 264 to 323 uA over the four corners and the Y range (convey bench, ``make check``), against a 260 to 320 uA window that keeps the weak side of each FCS pair above 30 uA. Only ff_3v6_m40c at +200 uA and Vy = 1.2 V lies above it.
-The rail current at Ix = 0 is 195 uA at tt_3v3_27c, less IREF and the load (idle bench, ``make check``), of which the boost takes 8 uA.
+The rail current at Ix = 0 is 198.2 uA at tt_3v3_27c, less IREF and the load (idle bench, ``make check``), of which the boost takes 8 uA and the column's own bias and VR divider about 13 uA.
 
 .. image:: plots/convey_error.png
 
@@ -42,12 +42,12 @@ The tail loops are broken at the amplifier outputs, with the Miller capacitors a
 
 Above the outer path's zero, near 3 MHz, the Y-to-X loop rests on the Miller path through M10, whose input pole sits at gm10/CC.
 The phase lead between the two is set by the ratio of gm10 to the outer transconductance, which the 16 uA cascode boost raises.
-CG then places the crossover between them: 22 MHz in the slowest case and up to 55 MHz at ±200 uA (``make check``).
+CG then places the crossover between them: 22 MHz in the slowest case and up to 54 MHz at ±200 uA (``make check``).
 The README gives the least margin of each loop from ``make check``.
 
 .. image:: plots/current_gain.png
 
-The current gain still peaks by 0.96 to 2.97 dB (stretch row current_gain_peaking, at most 1 dB, ``make check``), below the crossover, where the loop phase dips while \|T\| is still above unity. The smaller CG lowered it from 1.7 to 3.8 dB, because the crossover moved further above the outer zero.
+The current gain still peaks by 1.03 to 3.03 dB (stretch row current_gain_peaking, at most 1 dB, ``make check``), below the crossover, where the loop phase dips while \|T\| is still above unity. The smaller CG lowered it from 1.7 to 3.8 dB, because the crossover moved further above the outer zero.
 
 The tailstep bench cross-checks the tail loops against their step response, with 0.2 uA stepped into D16 and out of D18.
 It reads the tail straps, so each step includes the mirror input.
@@ -169,8 +169,8 @@ A tail that is off leaves G at a rail, where the boost conducts fully, so the di
 Every bench runs under ngspice's KLU solver (signoff/coltrac.toml, [spice] options), which ran the idle bench in 14 s against 35 s under Sparse at tt_3v3_27c with the same rail current to the last digit printed, and the convey bench at ss_3v0_m40c with the figures of the run before it.
 The ac, loop and supply benches keep their transient start, because one corner still needs it and the start costs little. The boostloop bench asks for no transient start, because one failed there at ff_3v6_m40c with a timestep too small. Since the column's own bias diodes came in, its fresh operating points at the boost's half current fall back on ngspice's transient start, which succeeds under Sparse and not under KLU, so that bench alone runs on Sparse (doc/failures.rst).
 
-Measured on the column bench (``make check``), X's inductance at Ix = 0 is 16 to 34 uH, and the 20 uA step loses 2.0 to 2.9 % of its own charge against a floor dI L / R_col of 0.8 to 1.4 %. About 1.2 to 1.5 points of the difference are X's static offset across the column, which the bench prints and does not subtract.
-A full-scale change loses 4.2 to 6.0 % over the first microsecond (the row's limit is 5 %) and 14 to 26 % over the first 200 ns.
+Measured on the column bench (``make check``), X's inductance at Ix = 0 is 16 to 34 uH, and the 20 uA step loses 1.8 to 2.9 % of its own charge against a floor dI L / R_col of 0.8 to 1.4 %. About 1.2 to 1.5 points of the difference are X's static offset across the column, which the bench prints and does not subtract.
+A full-scale change loses 4.1 to 6.0 % over the first microsecond (the row's limit is 5 %) and 14 to 26 % over the first 200 ns.
 
 .. image:: plots/column_change.png
 
@@ -214,11 +214,11 @@ Figures
 
 The figures below come from ``make check``, with the three drawn cells extracted and the bias blocks, input stage and boost as schematics, as for the single conveyor.
 
-- Start-up (array_start bench, Vy = 2.0 V, the pattern flowing): every column's Iz stays within 2 uA of its final value from 0.02 to 3.40 us after the 10 us ramp, the slowest at ss_3v0_m40c, against 5 us. X ends at most 0.89 mV from Y.
+- Start-up (array_start bench, Vy = 2.0 V, the pattern flowing): every column's Iz stays within 2 uA of its final value from 0.02 to 3.42 us after the 10 us ramp, the slowest at ss_3v0_m40c, against 5 us. X ends at most 0.89 mV from Y.
 - Function: at the end of that run \|Iz + Ix\| is at most 0.18 uA in any column (ss_3v0_125c), against 3 uA.
-- Rail drop (array bench): with every column at +FS and then at -FS each rail drops by at most 5.34 mV at ss_3v0_m40c and 5.59 mV at tt_3v3_27c, against 15 mV, and \|Iz + Ix\| stays within 0.27 uA.
-- Rail current: 3131 uA at Ix = 0 at tt_3v3_27c, less IREF, so 195.7 uA a column with its share of the bias block, against 16 x 200 uA.
-- Crosstalk (array_crosstalk bench): a resistive victim (column 8 at +100 uA) loses at most 0.0094 % of full-scale charge in the microsecond after the other fifteen go from 0 to +FS or back (ss_3v0_125c), and its Iz shifts by 0.0011 uA, against 0.2 % and 0.1 uA. Its X moves by up to 22 mV.
+- Rail drop (array bench): with every column at +FS and then at -FS each rail drops by at most 5.37 mV at ss_3v0_m40c and 5.62 mV at tt_3v3_27c, against 15 mV, and \|Iz + Ix\| stays within 0.26 uA.
+- Rail current: 3172 uA at Ix = 0 at tt_3v3_27c, less IREF, so 198.2 uA a column with its share of the bias block, against 16 x 200 uA.
+- Crosstalk (array_crosstalk bench): a resistive victim (column 8 at +100 uA) loses at most 0.0090 % of full-scale charge in the microsecond after the other fifteen go from 0 to +FS or back (ss_3v0_125c), and its Iz shifts by 0.0011 uA, against 0.2 % and 0.1 uA. Its X moves by up to 22 mV.
 
 The slowest column at start-up is one that sinks full scale while the supply ramps.
 Its X sits 1 to 1.8 V below Y until late in the ramp, Iz overshoots to about three times its final value as the loop takes hold, and the last few microamperes then fade slowly (a working run of the same bench at ss_3v0_m40c).

@@ -129,10 +129,10 @@ Finding 18 concerns the model's X port, which comes later.
      - Rows boost_static_current (convey bench, Vy = 1.2 and 2.0 V) and boost_loop_phase_margin (boostloop bench, either polarity) at every corner, and overrange_recovery (overrange bench, ±300 uA back to ±100 uA, at most 2 us).
    * - 16. The array's rail current was undercounted: at +FS a column draws about 290 uA through each tail, 97 uA of series current and 80 uA of bias, so each rail carries about 7.5 mA for sixteen columns, and a 50 Ohm rail fed from one end would drop about 190 mV at the far column, where M17 has 0.34 V against a Vdsat of 0.29 V (ss_3v0_m40c).
      - Medium to high: far columns' tails would enter triode.
-     - TopMetal1 straps, 20 um wide, fed at both ends, 0.35 Ohm a pitch at the kit's worst sheet resistance (spice/coltrac_array.tcl). The bias block sends each column a current of 2.5 uA, which the column's own diodes turn into its gate voltages (coltrac_column_bias), so a drop along the rail moves no mirror. The array bench reads at most 5.34 mV at ss_3v0_m40c with every column at +FS and then at -FS (``make check``).
+     - TopMetal1 straps, 20 um wide, fed at both ends, 0.35 Ohm a pitch at the kit's worst sheet resistance (spice/coltrac_array.tcl). The bias block sends each column a current of 2.5 uA, which the column's own diodes turn into its gate voltages (coltrac_column_bias), so a drop along the rail moves no mirror. The array bench reads at most 5.37 mV at ss_3v0_m40c with every column at +FS and then at -FS (``make check``).
      - Rows array_rail_drop (array bench, every column at +FS and then at -FS, at most 15 mV, ss_3v0_m40c) and array_function (array_start bench, every corner).
    * - 17. One VR divider cannot serve sixteen columns: sixteen filtered VR lines on the 260 kOhm divider make about 4.6 us, so VR still lags by about 0.3 V 3.3 us after the ramp (ss_3v0_m40c, Vy = 2.0 V, -FS flowing), and one shared line takes about 50 fC from each of fifteen columns going to +FS, about 2 pC lost by a resistive victim.
      - High for start-up and crosstalk; an ideal current source as victim would hide the loss.
      - Each column keeps its own 3 uA divider and filter across its own rails, inside coltrac_column_bias. The crosstalk victim is a resistive column as on the column bench.
      - Rows array_startup and array_startup_operating_point (array_start bench, every corner, Vy = 2.0 V, pattern flowing) and array_crosstalk_charge and array_crosstalk_static (array_crosstalk bench, tt_3v3_27c and ss_3v0_125c).
-       ``make check``: start-up 3.40 us at worst (ss_3v0_m40c), victim charge error at most 0.0094 % and static shift 0.0011 uA (ss_3v0_125c).
+       ``make check``: start-up 3.42 us at worst (ss_3v0_m40c), victim charge error at most 0.0090 % and static shift 0.0011 uA (ss_3v0_125c).

@@ -286,7 +286,7 @@ Boost loop margin after the bias change
   2. 8 pF on VBN: 47.4 deg, but the start-up at Ix = 0 took 6.26 us, because the 2.5 uA copy charges the capacitor for about 2.6 us.
   3. The NMOS stack at 5 uA, no capacitor: 43.7 deg, start-up 3.20 us.
   4. The stack at 5 uA with 4 pF on VBN: 48.0 deg, start-up 1.31 us (3.88 us with -200 uA flowing), rail current 198.2 uA at tt_3v3_27c.
-  5. The boost's VBN through 100 kOhm and 4 pF of its own, the stack at 2.5 uA: start-up 4.16 us; its margin is in the note below if the run finished.
+  5. The boost's VBN through 100 kOhm and 4 pF of its own, the stack at 2.5 uA: start-up 4.16 us. Its boostloop run found its operating points so slowly that it was stopped after 17 min, so its margin is not known.
 
-  Capacitors on VBP and on all four bias nodes made the operating points so slow to find that those runs were stopped after 14 min.
+  Capacitors on VBP and on all four bias nodes made the operating points as slow to find, and those runs were stopped after 14 min.
 - Fix: attempt 4. It leaves 1.8 uA of the single conveyor's 200 uA.
