@@ -16,7 +16,7 @@ The accuracy rests on Kirchhoff's law at the two tail nodes, Iz + Ix = I15 - I17
 
 ## Results
 
-All figures below come from one whole run of `.ci/run` (`make check`) on a clean clone of this tree, over the four locked corners, Vy and Ix as the rows ask. The output stage and both compensation amplifiers are drawn in Magic and simulated extracted (capacitance only). The input stage, the bias block and the boost are xschem schematics with estimated wire loads. The model rows compare the real-number SystemVerilog model, fitted at each corner to block runs of that extracted core, with the extracted sweep (doc/model.rst). doc/datasheet.rst holds every row with its worst and typical figure, the model's parameters at each corner and the main curves, all from that run.
+All figures below come from one whole run of `.ci/run` (`make check`) on a clean clone of this tree, over the four locked corners, Vy and Ix as the rows ask. The output stage and both compensation amplifiers are drawn in Magic and simulated extracted (capacitance only). The input stage, the shared bias block, the column's own bias and the boost are xschem schematics with estimated wire loads. The model rows compare the real-number SystemVerilog model, fitted at each corner to block runs of that extracted core, with the extracted sweep (doc/model.rst). doc/datasheet.rst holds every row with its worst and typical figure, the model's parameters at each corner and the main curves, all from that run.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
