@@ -49,6 +49,10 @@ clean: clean-netlist clean-devices clean-layout
 crossings: netlist layout
 	signoff run crossings/coltrac_crossings.toml --out build/signoff/crossings -v $(if $(JOBS),-j $(JOBS))
 
+# the convey bench at the twelve crossings of supply, temperature and transistors
+convey-crossings: netlist layout
+	signoff run crossings/coltrac_convey_crossings.toml --out build/signoff/convey_crossings -v $(if $(JOBS),-j $(JOBS))
+
 # 200 fixed-seed mismatch samples of the offset and convey benches at typical
 mismatch200: netlist layout
 	signoff sim signoff/coltrac.toml offset convey --corner tt_3v3_27c --samples 200 --out build/signoff/mismatch200 $(if $(JOBS),-j $(JOBS))
@@ -72,4 +76,4 @@ column-plot: netlist layout
 	-signoff sim signoff/coltrac.toml column --corner tt_3v3_27c --at straps=1 --out build/signoff/column_after
 	tclsh doc/column_plot.tcl build/signoff/column_before build/signoff/column_after
 
-.PHONY: crossings mismatch200 model-records model-timing column-plot
+.PHONY: crossings convey-crossings mismatch200 model-records model-timing column-plot

@@ -283,7 +283,12 @@ proc measure::phase_margin {freqs gains} {
             set crossover [Cross [lindex $freqs $k-1] [lindex $freqs $k] $l0 $l1 0.0]
             set fraction [expr {$l0 / ($l0 - $l1)}]
             set phase [expr {[lindex $phases $k-1] + $fraction * ([lindex $phases $k] - [lindex $phases $k-1])}]
-            return [dict create pm_deg [expr {180.0 + $phase}] crossover_hz $crossover \
+            # The margin is the angle from -180 deg at the crossover, between -180 and
+            # +180 deg. A resonance that turns the phase by more than 180 deg between
+            # two points sends the unwrapped phase a whole turn the wrong way.
+            set margin [expr {180.0 + $phase}]
+            set margin [expr {$margin - 360.0 * round($margin / 360.0)}]
+            return [dict create pm_deg $margin crossover_hz $crossover \
                 dc_gain_db [lindex $levels 0]]
         }
     }

@@ -324,6 +324,21 @@ test loop-1.3 {crossover and phase are interpolated in log f} -body {
     lmap key {pm_deg crossover_hz dc_gain_db} {format %.4f [dict get $figures $key]}
 } -result {100.0000 1.7783 40.0000}
 
+# A resonance between 1 and 3 Hz turns the phase from +20 to +160 deg, which the
+# unwrap reads as a turn of +140 deg, so the phase at the crossover near 100 Hz
+# comes out as +240 deg. The margin is 60 deg, not 420.
+test loop-1.3a {the margin is read between -180 and +180 deg} -body {
+    set freqs {1.0 3.0 10.0 100.0 1000.0}
+    set gains {}
+    foreach level {60.0 70.0 40.0 0.5 -20.0} degrees {20.0 160.0 -150.0 -120.0 -100.0} {
+        set magnitude [expr {10 ** ($level / 20.0)}]
+        set angle [expr {$degrees * $pi / 180.0}]
+        lappend gains [list [expr {$magnitude * cos($angle)}] [expr {$magnitude * sin($angle)}]]
+    }
+    set figures [measure::phase_margin $freqs $gains]
+    expr {abs([dict get $figures pm_deg] - 60.0) < 1.0}
+} -result 1
+
 test loop-1.4 {a loop gain below 1 at the lowest frequency is an error} -body {
     measure::phase_margin {1 10 100} {{0.5 0} {0.2 -0.1} {0.01 -0.05}}
 } -returnCodes error -match glob -result {*starts at or below 1}

@@ -44,8 +44,8 @@ C {lab_pin.sym} 220 -1100 0 0 {name=l17 lab=VR}
 C {lab_pin.sym} 260 -1100 0 1 {name=l18 lab=VSS}
 T {MDA at a quarter width and the edge current} 300 -1110 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 -1240 0 0 {name=MSFA
-l=1u
-w=4u
+l=6u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -55,7 +55,7 @@ C {lab_pin.sym} 580 -1270 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 580 -1210 0 1 {name=l20 lab=F2A}
 C {lab_pin.sym} 540 -1240 0 0 {name=l21 lab=FA}
 C {lab_pin.sym} 580 -1240 0 1 {name=l22 lab=VSS}
-T {level shift, keeps MF1A saturated at VR = 1.5 V} 620 -1250 0 0 0.25 0.25 {}
+T {level shift, long so that its overdrive grows as the mobility falls when hot: MF1A keeps 0.34 V with fast transistors at 3.6 V and 125 C, MPFA 1.1 V with slow ones at 3.0 V and -40 C} 620 -1250 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 -1100 0 0 {name=MNSFA
 l=4u
 w=4u
@@ -127,6 +127,16 @@ spiceprefix=X
 C {lab_pin.sym} 240 -990 0 1 {name=l39 lab=FA}
 C {lab_pin.sym} 240 -930 0 1 {name=l40 lab=VSS}
 T {dominant pole of the FVF loop, which rang at 30 MHz without it} 280 -970 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 720 -960 0 0 {name=CFFA
+model=cap_cmim
+w=10u
+l=10u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 720 -990 0 1 {name=l157 lab=FA}
+C {lab_pin.sym} 720 -930 0 1 {name=l158 lab=F2A}
+T {carries FA to F2A past MSFA's 1/gm, so that the long follower adds no pole to the FVF loop} 760 -970 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -1020 0 0 {name=MNSA
 l=4u
 w=8u
@@ -269,8 +279,8 @@ C {lab_pin.sym} 220 -660 0 0 {name=l81 lab=VR}
 C {lab_pin.sym} 260 -660 0 1 {name=l82 lab=S1B}
 T {MDB at a quarter width, body at its source as MDB's} 300 -670 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 -520 0 0 {name=MSFB
-l=1u
-w=8u
+l=8u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -280,7 +290,7 @@ C {lab_pin.sym} 580 -490 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 580 -550 0 1 {name=l84 lab=F2B}
 C {lab_pin.sym} 540 -520 0 0 {name=l85 lab=FB}
 C {lab_pin.sym} 580 -520 0 1 {name=l86 lab=F2B}
-T {level shift, keeps MF1B saturated} 620 -530 0 0 0.25 0.25 {}
+T {level shift, long for the same reason and longer for the PMOS side: MF1B keeps 0.41 V with fast transistors at 3.6 V and 125 C, MNFB 0.85 V with slow ones at 3.0 V and -40 C} 620 -530 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 560 -660 0 0 {name=MPSFB
 l=4u
 w=8u
@@ -352,6 +362,16 @@ spiceprefix=X
 C {lab_pin.sym} 240 -410 0 1 {name=l103 lab=FB}
 C {lab_pin.sym} 240 -350 0 1 {name=l104 lab=VSS}
 T {dominant pole of the FVF loop} 280 -390 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 720 -380 0 0 {name=CFFB
+model=cap_cmim
+w=10u
+l=10u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 720 -410 0 1 {name=l161 lab=F2B}
+C {lab_pin.sym} 720 -350 0 1 {name=l162 lab=FB}
+T {carries FB to F2B past MSFB's 1/gm} 760 -390 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -720 0 0 {name=MPSB
 l=4u
 w=16u
