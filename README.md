@@ -55,7 +55,7 @@ All figures below come from one whole run of `.ci/run` (`make check`) on a clean
 | array: victim charge error over 1 us (project) | ≤ 0.2 % | 0.0090 % | ss_3v0_125c | extracted array |
 | array: victim static shift (project) | ≤ 0.1 uA | 0.0011 uA | ss_3v0_125c | extracted array |
 
-"Extracted core" means the three drawn cells extracted and the rest schematic, and "extracted array" the same for each of the sixteen columns, with the shared bias block as a schematic and estimated straps and lines between the columns. The Y-to-X loop crosses between 22.2 and 54 MHz and is read at X's driver side, with the sense input and the Miller capacitor on the load side. Read at XS alone, as a diagnostic, it gives 35.5 to 49.6 deg. The tail loops cross between 1.2 and 2.7 MHz. The drawn output stage passes DRC and LVS with both amplifiers (signoff/coltrac_output.toml, SIGNOFF PASS), its own row holds |Iz + Ix| of the extracted output stage driven at G to 0.11 uA at worst (ss_3v0_125c, limit 1 uA), and the planted layout fault (a missing via on the PMOS tail's source strap) fails LVS. The project's own check of LU.b and the wide-line spacing finds nothing in the three cells. Both planted circuit faults are caught in the same run: M22's drain tied to VSS instead of D16 (in the schematic and the layout alike) fails the fitted model's gain error (row gain_error_model), and the bias block's reference diode at half its width fails the rail current (row supply_current).
+"Extracted core" means the three drawn cells extracted and the rest schematic, and "extracted array" the same for each of the sixteen columns, with the shared bias block as a schematic and estimated straps and lines between the columns. On a resistive column of about 2 kOhm the Iz bandwidth at Ix = 0 falls below 10 MHz, because X's inductance lets the column's resistance take the current above a few MHz. The Y-to-X loop crosses between 22.2 and 54 MHz and is read at X's driver side, with the sense input and the Miller capacitor on the load side. Read at XS alone, as a diagnostic, it gives 35.5 to 49.6 deg. The tail loops cross between 1.2 and 2.7 MHz. The drawn output stage passes DRC and LVS with both amplifiers (signoff/coltrac_output.toml, SIGNOFF PASS), its own row holds |Iz + Ix| of the extracted output stage driven at G to 0.11 uA at worst (ss_3v0_125c, limit 1 uA), and the planted layout fault (a missing via on the PMOS tail's source strap) fails LVS. The project's own check of LU.b and the wide-line spacing finds nothing in the three cells. Both planted circuit faults are caught in the same run: M22's drain tied to VSS instead of D16 (in the schematic and the layout alike) fails the fitted model's gain error (row gain_error_model), and the bias block's reference diode at half its width fails the rail current (row supply_current).
 
 The large-signal path is the work beyond the specification (doc/design.rst, section Large-signal path). On the column bench (16 rppd rows from 1 kOhm word-line drivers, about 2 kOhm at full scale, 5 pF bit-line) a full-scale change loses 4.1 to 4.4 % of its charge in the first microsecond at three corners and 6.0 % at ss_3v0_125c, against 14 to 38 % in review runs before the boost and the lower X inductance. Over the first 200 ns the loss is 14 to 26 %. The curve below shows the reversal at tt_3v3_27c with the boost's straps open (24.7 %) and closed (4.2 %), from `make column-plot`. X's inductance at Ix = 0 is 16 to 34 uH (was 38 to 88 uH), and the 20 uA step on the same column loses 1.8 to 2.9 % of its own charge against a floor dI L / R_col of 0.8 to 1.4 %. The boost carries at most 0.54 uA over the convey sweep, and ±300 uA falling back to ±100 uA recovers within 1 uA in 0.90 us at worst. The ideal-source step bench still moves X by 0.72 to 1.35 V, which no loop can hold to 50 mV (the row carries three attempts as out of reach), and Iz settles within 1 us at three corners but in 1.30 us at ss_3v0_125c. column_charge_error and step_settling stay open in `signoff/pending` with their attempts in doc/failures.rst.
 
