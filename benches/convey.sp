@@ -18,6 +18,13 @@ Ix 0 XI dc 0
 Rcol XI YS 100meg
 Vxm XI X 0
 
+* Under KLU the direct solve of the first point fails at typical and fast
+* transistors and ends in ngspice's transient start, twice a run. Under Sparse,
+* with a 1 TOhm shunt from every node to ground (at most 3.6 pA a node), it
+* converges directly, in a fifth of the time, and the figures agree with KLU's to
+* the last digit printed but one.
+.options sparse rshunt=1e12
+
 .control
 * Iz is a small difference of large tail currents, and the first point of a sweep
 * is a fresh operating point, which read up to 1.3 uA of solver error. Both half
