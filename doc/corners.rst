@@ -1,10 +1,41 @@
 Crossings and long mismatch runs
 ================================
 
-Beside the four locked corners, we ran the shortest benches of the whole circuit once at the crossings that the specification's ranges allow, and the offset and convey benches with 200 fixed-seed mismatch samples.
-Neither run is part of CI.
-Both used the netlists of ``make check`` at the time: the three drawn cells extracted (capacitance only), the input stage and bias block as schematics with estimated wire loads.
-They were made before the boost leaf and the lower-inductance input stage (CG 10 um, CC 30 um, 16 uA through M10) and have not been repeated since, so the crossings of the boost and of the new input stage are still to be run.
+Beside the four locked corners, we ran the convey bench once at the twelve crossings of the specification's supply and temperature ranges with typical, slow and fast transistors, the shortest benches of the whole circuit once at further crossings, and the offset and convey benches with 200 fixed-seed mismatch samples.
+None of these runs is part of CI.
+Each used the netlists of ``make check`` at the time: the three drawn cells extracted (capacitance only), the other leaves as schematics with estimated wire loads.
+The convey crossings are of the present circuit. The other two runs were made before the boost leaf and the lower-inductance input stage (CG 10 um, CC 30 um, 16 uA through M10) and have not been repeated since, so the loop, startup and idle benches at the crossings of the boost and of the new input stage are still to be run.
+
+Convey bench at the twelve crossings
+------------------------------------
+
+``make convey-crossings`` runs crossings/coltrac_convey_crossings.toml: the convey bench at Vy = 1.2 and 2.0 V at each crossing of 3.0 and 3.6 V with -40 and 125 C, for typical transistors with typical passives, slow ones with worst-case passives and fast ones with best-case passives, as at the locked corners.
+The table gives the worst figure of each crossing over both Vy, from the run on the tree of the long level-shift followers in the boost (26 December 2026, build/signoff/convey_crossings, not committed).
+Every row of the specification holds at every crossing; the boost's static current, a project row printed here as a stretch row, exceeds 1 uA only with fast transistors at 125 C.
+
+============  ========  ========  ========  ==========
+Crossing      Iz+Ix     Gain err  Residual  Boost
+              (uA)      (%)       (uA)      straps (uA)
+============  ========  ========  ========  ==========
+tt_3v0_m40c   0.057     0.0040    0.012     0.15
+tt_3v0_125c   0.201     0.0384    0.082     0.74
+tt_3v6_m40c   0.061     0.0028    0.010     0.17
+tt_3v6_125c   0.226     0.0455    0.083     0.84
+ss_3v0_m40c   0.057     0.0056    0.019     0.14
+ss_3v0_125c   0.165     0.0332    0.095     0.45
+ss_3v6_m40c   0.057     0.0023    0.009     0.16
+ss_3v6_125c   0.137     0.0234    0.050     0.50
+ff_3v0_m40c   0.062     0.0044    0.015     0.17
+ff_3v0_125c   0.319     0.0680    0.123     1.33
+ff_3v6_m40c   0.071     0.0046    0.015     0.20
+ff_3v6_125c   0.417     0.0955    0.152     1.68
+============  ========  ========  ========  ==========
+
+What the convey crossings show:
+
+- Before the long followers, the boost's replicas left saturation with fast and typical transistors at 3.6 V and 125 C and its detectors conducted at rest: 8.08 uA and 2.19 % with fast transistors and 3.54 uA and 0.97 % with typical ones (doc/failures.rst). The project rows function_hot_high_supply and gain_error_hot_high_supply now hold that crossing in ``make check``.
+- At Ix = 0 the straps carry 0.11 to 0.20 uA at every crossing (read from the same run's sweeps), the share of the keep-alive devices and leakage.
+- With fast transistors at 125 C the detectors reach the start of their edge at the ends of the sweep, and the straps carry 1.3 to 1.7 uA there. The gain error that this leaves, 0.10 % at worst, is a tenth of the limit.
 
 Crossings
 ---------

@@ -146,6 +146,7 @@ The boost leaf
 coltrac_boost has two mirrored halves.
 For G above VR the detector MDA (NMOS, gate on G) has its source on S0A, which a flipped voltage follower holds at VR less the gate-source voltage of MDA's replica MF1A, plus 1 uA across the rppd ROA (333 kOhm).
 MDA therefore stays off until G passes VR by that offset, and its edge tracks the NMOS threshold over process and temperature.
+The follower's level shift MSFA holds MF1A's drain above its source, and as VR follows the supply from 1.5 to 1.8 V the replica needs more shift where the transistors are fast and hot. MSFA (1u/6u) and its PMOS counterpart MSFB (1u/8u) are long and run in strong inversion, so their overdrive grows as the mobility falls when hot. Over the twelve crossings of 3.0 and 3.6 V, -40 and 125 C and the three transistor corners (operating points at Ix = 0, Vy = 2.0 V), MF1A keeps at least 0.34 V and MF1B 0.41 V across it, and MPFA and MNFB keep 1.1 and 0.85 V with slow transistors at 3.0 V and -40 C.
 RDA degenerates MDA so that the boost's transconductance stays near the output stage's own.
 MDA's current is copied five times onto U (MPUA) and, through the 1:1 turn MPXA into MNXA, five times onto L (MNLA).
 The half for G below VR is the PMOS mirror image, with a longer offset resistor (437 kOhm) because the PMOS detector's edge came earlier.
@@ -153,7 +154,7 @@ MNKA and MPKB keep about 10 nA in the diodes, so that no diode node floats in a 
 The output devices' sources sit on VDDB and VSSB, which the top ties to the rails, so the convey bench reads the boost current there.
 The replicas, offsets and followers take 8 uA at idle, and the boost adds two small gates (10u/0.5u and 20u/0.5u) to G.
 
-Each FVF has a 0.2 pF capacitor on its high-impedance node (CFA, CFB) as its dominant pole and a 20 um capacitor across its offset resistor (COA, COB), so that the loop sees S0A and S0B directly at high frequency.
+Each FVF has a 0.2 pF capacitor on its high-impedance node (CFA, CFB) as its dominant pole, a 20 um capacitor across its offset resistor (COA, COB), so that the loop sees S0A and S0B directly at high frequency, and a 10 um capacitor from the follower's gate to its output (CFFA, CFFB), which carries FA to F2A past the long follower's 1/gm.
 Without them the boost rang during a reversal (doc/failures.rst).
 CFA and CFB also limit how fast the followers can take the detector current, which delays the boost by about 50 ns at ss_3v0_125c.
 

@@ -136,3 +136,7 @@ Finding 18 concerns the model's X port, which comes later.
      - Each column keeps its own 3 uA divider and filter across its own rails, inside coltrac_column_bias. The crosstalk victim is a resistive column as on the column bench.
      - Rows array_startup and array_startup_operating_point (array_start bench, every corner, Vy = 2.0 V, pattern flowing) and array_crosstalk_charge and array_crosstalk_static (array_crosstalk bench, tt_3v3_27c and ss_3v0_125c).
        ``make check``: start-up 3.42 us at worst (ss_3v0_m40c), victim charge error at most 0.0090 % and static shift 0.0011 uA (ss_3v0_125c).
+   * - 18. With fast transistors at 3.6 V and 125 C the boost's replicas left saturation and its detectors conducted at rest.
+     - High: gain error 2.2 %.
+     - Long level-shift followers (MSFA, MSFB).
+     - Rows function_hot_high_supply and gain_error_hot_high_supply (convey, 3.6 V, 125 C).

@@ -290,3 +290,22 @@ Boost loop margin after the bias change
 
   Capacitors on VBP and on all four bias nodes made the operating points as slow to find, and those runs were stopped after 14 min.
 - Fix: attempt 4. It leaves 1.8 uA of the single conveyor's 200 uA.
+
+Boost conducting at rest with fast transistors at 3.6 V and 125 C
+------------------------------------------------------------------
+
+- Symptom: at ff (bcs passives), 3.6 V, 125 C the convey bench read \|Iz + Ix\| of 8.08 uA and a gain error of 2.19 %, and 3.54 uA and 0.97 % with typical transistors there. The boost's straps carried 19.0 and 15.6 uA at Ix = 0 and up to 56 uA over the sweep. The four locked corners pair 125 C only with slow transistors at 3.0 V, where the straps carried 0.54 uA.
+- Cause: each flipped follower held its replica's drain at a level shift from the follower's output (F2A + VGS of MSFA, F2B - VSG of MSFB), which does not move with VR. With fast transistors at 3.6 V and 125 C MF1A had 24 mV across it and MF1B 8 mV, so their gate-source voltages rose to carry 1 uA, S0A and S0B moved by as much, and the detectors conducted at rest. MF1B had less than 0.06 V at most crossings at 125 C. With the straps opened the same sweep read 0.0011 %.
+- Attempts, each on working trees, with operating points at the twelve crossings and the boostloop or column bench at one corner:
+
+  1. rppd resistors of 500 and 800 kOhm in series with the followers' outputs, each bypassed by a capacitor: both replicas saturated, but the resistors' own capacitance loaded the followers, and the S0A and S0B peaks after a 2 uA step at tt_3v3_27c rose from 0.095 and 0.112 V to 0.124 and 0.167 V; bypass capacitors four and nine times larger changed little. With 10 % more offset, to bring the straps at the fast hot crossings under 1 uA, the column charge error at ss_3v0_125c rose from 5.98 to 7.05 %.
+  2. Diode-connected PMOS devices in place of the resistors: the followers were as fast as before, but a diode's drop (0.56 to 1.09 V over the corners) does not fit between the two needs, and at the boost's half current at ss_3v0_m40c FA reached 2.69 V on a 3.0 V supply and FB fell to 0.16 V. The boostloop bench read a negative loop gain at 10 Hz on one polarity and 39.6 deg on the other.
+  3. A 300 kOhm resistor on the NMOS side and a diode on the PMOS side: the boost loop read 42.0 deg at ss_3v0_m40c and +1.04 mA, against 48.0 deg before.
+- Fix: long followers, MSFA 1u/6u and MSFB 1u/8u, in strong inversion, whose overdrive grows where the shift is needed, as the mobility falls when hot. A 10 um MIM from each follower's gate to its output keeps the follower out of the FVF loop at high frequency. MF1A keeps at least 0.34 V and MF1B 0.41 V over the twelve crossings, the S0A and S0B peaks are 0.086 and 0.111 V at tt_3v3_27c, and the boost loop reads 50.2 deg at ss_3v0_m40c. At the ends of the sweep with fast transistors at 125 C the detectors still carry their designed edge current, and the straps carry up to 1.7 uA there (doc/corners.rst). The rows function_hot_high_supply and gain_error_hot_high_supply keep the crossing in ``make check``.
+
+Phase margin read a whole turn out
+----------------------------------
+
+- Symptom: after the fix above, the boostloop bench read 422 deg for the negative polarity at ss_3v0_m40c.
+- Cause: a resonance near 100 kHz turns the loop phase by more than 180 deg between two points of the sweep, and the phase unwrap took the turn the wrong way.
+- Fix: the margin is read between -180 and +180 deg at the crossover (62 deg here), and a test case with such a turn is in the project's tests.
