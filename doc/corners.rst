@@ -10,23 +10,23 @@ Convey bench at the twelve crossings
 ------------------------------------
 
 ``make convey-crossings`` runs crossings/coltrac_convey_crossings.toml: the convey bench at Vy = 1.2 and 2.0 V at each crossing of 3.0 and 3.6 V with -40 and 125 C, for typical transistors with typical passives, slow ones with worst-case passives and fast ones with best-case passives, as at the locked corners.
-The table gives the worst figure of each crossing over both Vy, from the run on the tree of the long level-shift followers in the boost (26 December 2026, build/signoff/convey_crossings, not committed).
+The table gives the worst figure of each crossing over both Vy, from the run on fae1b67, the tree of the long level-shift followers in the boost with the convey bench on Sparse (26 December 2026, build/signoff/convey_crossings, not committed; SIGNOFF PASS for that configuration, in 31 s on 8 cores).
 Every row of the specification holds at every crossing; the boost's static current, a project row printed here as a stretch row, exceeds 1 uA only with fast transistors at 125 C.
 
 ============  ========  ========  ========  ==========
 Crossing      Iz+Ix     Gain err  Residual  Boost
               (uA)      (%)       (uA)      straps (uA)
 ============  ========  ========  ========  ==========
-tt_3v0_m40c   0.057     0.0040    0.012     0.15
+tt_3v0_m40c   0.057     0.0039    0.012     0.15
 tt_3v0_125c   0.201     0.0384    0.082     0.74
 tt_3v6_m40c   0.061     0.0028    0.010     0.17
 tt_3v6_125c   0.226     0.0455    0.083     0.84
-ss_3v0_m40c   0.057     0.0056    0.019     0.14
-ss_3v0_125c   0.165     0.0332    0.095     0.45
+ss_3v0_m40c   0.057     0.0056    0.020     0.14
+ss_3v0_125c   0.165     0.0332    0.096     0.45
 ss_3v6_m40c   0.057     0.0023    0.009     0.16
 ss_3v6_125c   0.137     0.0234    0.050     0.50
 ff_3v0_m40c   0.062     0.0044    0.015     0.17
-ff_3v0_125c   0.319     0.0680    0.123     1.33
+ff_3v0_125c   0.319     0.0679    0.123     1.33
 ff_3v6_m40c   0.071     0.0046    0.015     0.20
 ff_3v6_125c   0.417     0.0955    0.152     1.68
 ============  ========  ========  ========  ==========

@@ -62,7 +62,7 @@ The input stage senses X against Y and drives G, which steers the output stage.
 Z carries the difference of the two tail currents, so Iz + Ix = I15 - I17.
 The two compensation amplifiers hold each tail mirror's input drain at its tail's drain, which cancels channel-length modulation between them.
 The boost adds equal currents to both tails once G leaves its static range by about 0.3 V, so that a full-scale column change is not held to the idle tail current while the dynamic bias catches up.
-It carries at most 1 uA in the static range and is off at every small-signal operating point.
+Over the static range it carries at most 0.45 uA at the four signoff corners, where every small-signal bench runs; at the twelve crossings of 3.0 and 3.6 V, -40 and 125 C and the three transistor corners it carries 0.11 to 0.20 uA at Ix = 0, at most 0.84 uA over the range with typical and slow transistors, and up to 1.7 uA at the ends of the range with fast transistors at 125 C.
 The bias block sinks a quarter of IREF out of the column, and the column makes every gate voltage from that current with its own diodes and its own VR divider (coltrac_column_bias).
 The single conveyor is one column of the array below on the same bias block, with one sink in use.
 
@@ -288,7 +288,7 @@ Both tail currents after a 10 us supply ramp at the corner with the slowest star
 
 .. image:: plots/startup.png
 
--Iz and Vx - Vy after a +FS to -FS change on the column bench at tt_3v3_27c, with the boost's output straps open and closed (``make column-plot``, two runs of the column bench with the drawn cells extracted). The charge error over the first microsecond is 24.7 % with the straps open and 4.2 % with the boost:
+-Iz and Vx - Vy after a +FS to -FS change on the column bench at tt_3v3_27c, with the boost's output straps open and closed (``make column-plot``, two runs of the column bench with the drawn cells extracted). The charge error over the first microsecond is 24.5 % with the straps open and 4.1 % with the boost:
 
 .. image:: plots/column_change.png
 
@@ -329,7 +329,7 @@ What is not met
 The status column of the table above gives each row's result in ``make check``.
 The rows that are not met fall into two groups.
 
-- A full-scale change on a resistive column (row column_charge_error) loses more than 5 % of full-scale charge at ss_3v0_125c, where the boost's edge is softest and the X inductance largest. The other corners lose 4.2 to 4.4 %.
+- A full-scale change on a resistive column (row column_charge_error) loses more than 5 % of full-scale charge at ss_3v0_125c, where the boost's edge is softest and the X inductance largest. The other corners lose 4.1 to 4.4 %.
 - A full-scale step from an ideal current source (rows step_x_excursion and step_settling). Nothing that holds X through a loop can keep the 5 pF bit-line within 50 mV of a 200 uA step with a 10 ns edge, so step_x_excursion is out of reach, and Iz settles within 1 us at three corners but not at ss_3v0_125c.
 - Stretch rows that miss their lines: column_charge_error_goal (1 %), column_x_excursion (50 mV), x_impedance (\|Zx\| at 1 MHz of 100 Ohm), ib_full_scale_pos (IB at +200 uA leaves the bias law window at ff_3v6_m40c), current_gain_peaking and tracking_error (the current gain peaks below the Y-to-X crossover, where the loop phase dips), idle_ib_supply (the simple legs of the output stage let the idle IB follow the supply) and thd. A stretch row gates nothing.
 

@@ -28,65 +28,65 @@
    * - IZ_OFFSET
      - Iz offset of the transfer fit
      - uA
-     - -0.03438
-     - -0.03475
-     - -0.03182
-     - -0.04676
+     - -0.0333
+     - -0.0347
+     - -0.02872
+     - -0.04615
    * - GAIN_ERROR
      - gain error of the transfer fit
      - \%
-     - -0.008523
-     - -0.005472
-     - -0.03608
-     - -0.004905
+     - -0.006981
+     - -0.005411
+     - -0.03196
+     - -0.003973
    * - RESIDUAL_P2
      - residual, Legendre P2 of Ix/200 uA
      - uA
-     - -0.01881
-     - -0.00638
-     - -0.02028
-     - -0.01446
+     - -0.01667
+     - -0.006264
+     - -0.01479
+     - -0.01313
    * - RESIDUAL_P3
      - residual, Legendre P3 of Ix/200 uA
      - uA
-     - 0.007292
-     - 0.008279
-     - 0.05234
-     - 0.003717
+     - 0.00585
+     - 0.0082
+     - 0.04934
+     - 0.002686
    * - RESIDUAL_P4
      - residual, Legendre P4 of Ix/200 uA
      - uA
-     - 0.001245
-     - 0.007177
-     - 0.01722
-     - 0.001429
+     - 0.001488
+     - 0.007206
+     - 0.01746
+     - 0.001662
    * - RESIDUAL_P5
      - residual, Legendre P5 of Ix/200 uA
      - uA
-     - 0.0004569
-     - 0.003444
-     - 0.01743
-     - 0.0003947
+     - 0.0004243
+     - 0.003436
+     - 0.01748
+     - 0.0003306
    * - F0
      - current gain, natural frequency
      - MHz
-     - 45.09
-     - 49.16
+     - 45.1
+     - 49.15
      - 36.06
-     - 53.22
+     - 53.21
    * - Q
      - current gain, quality factor
      - 1
-     - 0.5931
-     - 0.624
-     - 0.6319
-     - 0.5461
+     - 0.5929
+     - 0.6237
+     - 0.6317
+     - 0.5457
    * - IQ_CODE0
      - quiescent current, code 0
      - uA
      - 150.2
      - 146.6
-     - 149.4
+     - 149.3
      - 152.1
    * - IQ_CODE1
      - quiescent current, code 1
@@ -94,14 +94,14 @@
      - 198.2
      - 192.7
      - 196.8
-     - 200.9
+     - 200.8
    * - IQ_CODE2
      - quiescent current, code 2
      - uA
      - 246.2
      - 234.9
      - 244.2
-     - 249.7
+     - 249.6
    * - IQ_CODE3
      - quiescent current, code 3
      - uA

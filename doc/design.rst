@@ -150,7 +150,7 @@ The follower's level shift MSFA holds MF1A's drain above its source, and as VR f
 RDA degenerates MDA so that the boost's transconductance stays near the output stage's own.
 MDA's current is copied five times onto U (MPUA) and, through the 1:1 turn MPXA into MNXA, five times onto L (MNLA).
 The half for G below VR is the PMOS mirror image, with a longer offset resistor (437 kOhm) because the PMOS detector's edge came earlier.
-MNKA and MPKB keep about 10 nA in the diodes, so that no diode node floats in a DC solve. The output straps carry 0.05 to 0.5 uA at full scale with them (convey bench).
+MNKA and MPKB keep about 10 nA in the diodes, so that no diode node floats in a DC solve. With them the output straps carry 0.11 to 0.20 uA at Ix = 0 at every crossing of supply, temperature and transistors, at most 0.45 uA over the convey sweep at the signoff corners, and up to 1.7 uA at the ends of the sweep with fast transistors at 125 C (doc/corners.rst), where the detectors reach the start of their edge.
 The output devices' sources sit on VDDB and VSSB, which the top ties to the rails, so the convey bench reads the boost current there.
 The replicas, offsets and followers take 8 uA at idle, and the boost adds two small gates (10u/0.5u and 20u/0.5u) to G.
 
@@ -168,10 +168,10 @@ Operating point with the boost
 With the boost in, ngspice's direct solve at Ix = ±200 uA lands on the working state at every corner and Vy = 1.2 and 2.0 V, without the transient fallback, except at ss_3v0_m40c and +200 uA, where gmin and source stepping still fail and the transient start finds the working state (a working deck with a plain operating point, not kept).
 A tail that is off leaves G at a rail, where the boost conducts fully, so the direct solve no longer finds the dead state with every tail off.
 Every bench runs under ngspice's KLU solver (signoff/coltrac.toml, [spice] options), which ran the idle bench in 14 s against 35 s under Sparse at tt_3v3_27c with the same rail current to the last digit printed, and the convey bench at ss_3v0_m40c with the figures of the run before it.
-The ac, loop and supply benches keep their transient start, because one corner still needs it and the start costs little. The boostloop bench asks for no transient start, because one failed there at ff_3v6_m40c with a timestep too small. Since the column's own bias diodes came in, its fresh operating points at the boost's half current fall back on ngspice's transient start, which succeeds under Sparse and not under KLU, so that bench alone runs on Sparse (doc/failures.rst).
+The ac, loop and supply benches keep their transient start, because one corner still needs it and the start costs little. The boostloop bench asks for no transient start, because one failed there at ff_3v6_m40c with a timestep too small. Since the column's own bias diodes came in, its fresh operating points at the boost's half current fall back on ngspice's transient start, which succeeds under Sparse and not under KLU. The boostloop and convey benches therefore run on Sparse with a 1 TOhm shunt from every node to ground (rshunt, at most 3.6 pA a node), under which their operating points converge directly; under KLU the convey bench's first points fell back on the transient start at typical and fast transistors (doc/failures.rst).
 
 Measured on the column bench (``make check``), X's inductance at Ix = 0 is 16 to 34 uH, and the 20 uA step loses 1.8 to 2.9 % of its own charge against a floor dI L / R_col of 0.8 to 1.4 %. About 1.2 to 1.5 points of the difference are X's static offset across the column, which the bench prints and does not subtract.
-A full-scale change loses 4.1 to 6.0 % over the first microsecond (the row's limit is 5 %) and 14 to 26 % over the first 200 ns.
+A full-scale change loses 4.1 to 6.2 % over the first microsecond (the row's limit is 5 %) and 15 to 28 % over the first 200 ns.
 
 .. image:: plots/column_change.png
 

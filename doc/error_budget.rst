@@ -77,10 +77,10 @@ Figure                                      Budget         Run
 ==========================================  =============  ===============================
 Iz sigma, 30 samples                        0.50 uA        0.33 uA
 Vx - Vy sigma, 30 samples                   2.5 mV         2.44 mV
-Residual, worst of 30 samples               1 uA (row)     0.68 uA (stretch figure)
-Gain error, worst of 30 samples             1 % (row)      0.030 %
-Residual without mismatch, all corners      0.2 uA         0.093 uA (ss_3v0_125c, Vy = 1.2 V)
-Gain error without mismatch, all corners    0.1 %          0.037 % (ss_3v0_125c, Vy = 1.2 V)
+Residual, worst of 30 samples               1 uA (row)     0.69 uA (stretch figure)
+Gain error, worst of 30 samples             1 % (row)      0.018 %
+Residual without mismatch, all corners      0.2 uA         0.096 uA (ss_3v0_125c, Vy = 1.2 V)
+Gain error without mismatch, all corners    0.1 %          0.033 % (ss_3v0_125c, Vy = 1.2 V)
 Iz sigma, 200 samples                       0.50 uA        0.372 uA (make mismatch200)
 Vx - Vy sigma, 200 samples                  2.5 mV         2.46 mV (make mismatch200)
 Residual, worst of 200 samples              1 uA (row)     0.981 uA (make mismatch200)
@@ -89,9 +89,9 @@ Gain error, worst of 200 samples            1 % (row)      0.042 % (make mismatc
 ==========================================  =============  ===============================
 
 The Iz sigma sits inside its line, and the Vx sigma uses all of its 2.5 mV, now that the cascode boost's two copies add their share.
-The worst residual over 30 samples, 0.68 uA (0.88 uA in the run before the column's own bias diodes), is above the 0.4 uA sigma target's usual reach and shows that the tail mismatch line is the one with the least room.
+The worst residual over 30 samples, 0.69 uA (0.88 uA in the run before the column's own bias diodes), is above the 0.4 uA sigma target's usual reach and shows that the tail mismatch line is the one with the least room.
 The lines for channel-length modulation and the loops hold with room to spare: without mismatch the residual and gain error stay at a tenth of their lines or less.
 The 200-sample lines come from ``make mismatch200`` at tt_3v3_27c with the same netlists (doc/corners.rst names the run).
 They confirm both sigma lines, and they put the worst residual at 0.98 uA: the tail mismatch line holds, at the limit, in every one of 200 samples, with a median of 0.18 uA and a 95th percentile of 0.56 uA.
 
-The boost leaf adds one line that the budget did not have. Its static current, at most 0.54 uA in its output straps over the convey sweep (``make check`` with the keep-alive devices), enters Iz + Ix only through the mismatch of its two copies, which at a few percent is tens of nA and comes out of the residual reserve. The mismatch runs above were made before the boost and the new input stage. The 30-sample rows of ``make check`` on this tree read an Iz sigma of 0.33 uA and a Vx sigma of 2.44 mV.
+The boost leaf adds one line that the budget did not have. Its static current, at most 0.45 uA in its output straps over the convey sweep at the signoff corners (``make check`` with the keep-alive devices), enters Iz + Ix through the difference of its two copies, which there is tens of nA and comes out of the residual reserve. With fast transistors at 125 C the straps carry up to 1.7 uA at the ends of the range, and \|Iz + Ix\| reaches 0.42 uA with a gain error of 0.096 % and a residual of 0.15 uA (``make convey-crossings``, doc/corners.rst), still inside the reserve. The mismatch runs above were made before the boost and the new input stage. The 30-sample rows of ``make check`` on this tree read an Iz sigma of 0.33 uA and a Vx sigma of 2.44 mV.
