@@ -33,7 +33,7 @@ ff_3v6_125c   0.417     0.0955    0.152     1.68
 
 What the convey crossings show:
 
-- Before the long followers, the boost's replicas left saturation with fast and typical transistors at 3.6 V and 125 C and its detectors conducted at rest: 8.08 uA and 2.19 % with fast transistors and 3.54 uA and 0.97 % with typical ones (doc/failures.rst). The project rows function_hot_high_supply and gain_error_hot_high_supply now hold that crossing in ``make check``.
+- The project rows function_hot_high_supply and gain_error_hot_high_supply hold the crossing of 3.6 V and 125 C with typical and fast transistors in ``make check``.
 - At Ix = 0 the straps carry 0.11 to 0.20 uA at every crossing (read from the same run's sweeps), the share of the keep-alive devices and leakage.
 - With fast transistors at 125 C the detectors reach the start of their edge at the ends of the sweep, and the straps carry 1.3 to 1.7 uA there. The gain error that this leaves, 0.10 % at worst, is a tenth of the limit.
 
