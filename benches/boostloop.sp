@@ -21,9 +21,9 @@ Itx 0 X dc 0 ac {ti_x}
 
 * The fresh operating points at a milliampere of column current end in ngspice's
 * transient start, which stops with a timestep too small under KLU and not under
-* Sparse. A 1 TOhm shunt from every node to ground (at most 3.6 pA a node) lets the
-* direct solve converge and cuts the run to a fifth, with the same margins to
-* 0.01 deg at tt_3v3_27c.
+* Sparse. With a 1 TOhm shunt from every node to ground (at most 3.6 pA a node) the
+* run takes a fifth of the time, with the same margins to 0.01 deg at tt_3v3_27c;
+* some operating points still end in the transient start.
 .options sparse rshunt=1e12
 
 .control

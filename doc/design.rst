@@ -168,7 +168,7 @@ Operating point with the boost
 With the boost in, ngspice's direct solve at Ix = ±200 uA lands on the working state at every corner and Vy = 1.2 and 2.0 V, without the transient fallback, except at ss_3v0_m40c and +200 uA, where gmin and source stepping still fail and the transient start finds the working state (a working deck with a plain operating point, not kept).
 A tail that is off leaves G at a rail, where the boost conducts fully, so the direct solve no longer finds the dead state with every tail off.
 Every bench runs under ngspice's KLU solver (signoff/coltrac.toml, [spice] options), which ran the idle bench in 14 s against 35 s under Sparse at tt_3v3_27c with the same rail current to the last digit printed, and the convey bench at ss_3v0_m40c with the figures of the run before it.
-The ac, loop and supply benches keep their transient start, because one corner still needs it and the start costs little. The boostloop bench asks for no transient start, because one failed there at ff_3v6_m40c with a timestep too small. Since the column's own bias diodes came in, its fresh operating points at the boost's half current fall back on ngspice's transient start, which succeeds under Sparse and not under KLU. The boostloop and convey benches therefore run on Sparse with a 1 TOhm shunt from every node to ground (rshunt, at most 3.6 pA a node), under which their operating points converge directly; under KLU the convey bench's first points fell back on the transient start at typical and fast transistors (doc/failures.rst).
+The ac, loop and supply benches keep their transient start, because one corner still needs it and the start costs little. The boostloop bench asks for no transient start, because one failed there at ff_3v6_m40c with a timestep too small. Since the column's own bias diodes came in, its fresh operating points at the boost's half current fall back on ngspice's transient start, which succeeds under Sparse and not under KLU. The boostloop and convey benches therefore run on Sparse with a 1 TOhm shunt from every node to ground (rshunt, at most 3.6 pA a node). Under it every convey run solves its operating points directly, where under KLU its first points fell back on the transient start at typical and fast transistors, and the boostloop runs take a fifth of the time, though some of their operating points still end in the transient start (doc/failures.rst).
 
 Measured on the column bench (``make check``), X's inductance at Ix = 0 is 16 to 34 uH, and the 20 uA step loses 1.8 to 2.9 % of its own charge against a floor dI L / R_col of 0.8 to 1.4 %. About 1.2 to 1.5 points of the difference are X's static offset across the column, which the bench prints and does not subtract.
 A full-scale change loses 4.1 to 6.2 % over the first microsecond (the row's limit is 5 %) and 15 to 28 % over the first 200 ns.

@@ -315,4 +315,4 @@ CI over its CPU time
 
 - Symptom: the clean-clone CI run after the long followers passed, but took 179 min 35 s of user time against 150 (29 min 39 s wall).
 - Cause: under KLU the convey bench's first points failed the direct solve at typical and fast transistors and ended in ngspice's transient start, twice in each of about 44 runs (34 to 63 s a run against 4 to 9 s at the slow corners), and the boostloop bench's operating points ended in the transient start under Sparse (169 to 522 s a run).
-- Fix: both benches run on Sparse with a 1 TOhm shunt from every node to ground (rshunt=1e12), under which the operating points converge directly: the convey deck at tt_3v3_27c took 6.6 s against 34 s with the same figures, and the boostloop bench at ss_3v0_m40c 1 min 37 s against 8 min 42 s. The next clean-clone run took 124 min 4 s of user time (21 min 9 s wall).
+- Fix: both benches run on Sparse with a 1 TOhm shunt from every node to ground (rshunt=1e12). The convey runs then solve their operating points directly (none of the 50 in CI falls back), and the convey deck at tt_3v3_27c took 6.6 s against 34 s with the same figures. The boostloop runs still end in the transient start for some operating points, but the bench at ss_3v0_m40c took 1 min 37 s against 8 min 42 s. The next clean-clone run took 124 min 4 s of user time (21 min 9 s wall).
