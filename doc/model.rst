@@ -107,7 +107,7 @@ What the model leaves out
 
 - The current gain's peaking. The transistors peak by 0.96 to 2.97 dB (row current_gain_peaking, ``make check``), a pole pair with a nearby zero pair that two poles cannot follow. The model matches the -3 dB frequency and the phase there, and it does not peak, because its Q stays below 0.71 at every corner (model table of the datasheet).
 - The bandwidth's growth with \|Ix\|. The fit is made at Ix = 0, where the bandwidth is least, and the transistors reach about twice that at ±200 uA.
-- The tail loops' error from 10 kHz to 1 MHz, up to 0.071 of \|Iz/Ix + 1\| at ±200 uA (row tail_filter_error). This sets the transistors' THD at 100 kHz, which the model does not reproduce (next section).
+- The tail loops' error from 10 kHz to 1 MHz, up to 0.072 of \|Iz/Ix + 1\| at ±200 uA (row tail_filter_error). This sets the transistors' THD at 100 kHz, which the model does not reproduce (next section).
 - The residual's dependence on Vy. The fit is made at Vy = 1.6 V. At ss_3v0_125c the residual over the Y range runs from 0.066 uA at 2.0 V to 0.097 uA at 1.2 V.
 - The rail current's growth with \|Ix\|, and the X port's frequency dependence. X's inductance (16 to 34 uH at Ix = 0, column bench) and the boost are not modelled, so the model cannot reproduce the column bench's charge error.
 

@@ -27,7 +27,7 @@ All figures below come from one whole run of `.ci/run` (`make check`) on a clean
 | residual | ≤ 1 uA | 0.096 uA | ss_3v0_125c, Vy = 1.2 V | extracted core |
 | Iz offset sigma, 30 samples | ≤ 0.6 uA | 0.33 uA | tt_3v3_27c | extracted core |
 | Vx - Vy sigma, 30 samples | ≤ 3 mV | 2.44 mV | tt_3v3_27c, Vy = 1.2 V | extracted core |
-| Iz -3 dB bandwidth | ≥ 10 MHz | 31.8 MHz | ss_3v0_125c, 0 uA, Vy = 2.0 V | extracted core |
+| Iz -3 dB bandwidth | ≥ 10 MHz | 31.7 MHz | ss_3v0_125c, 0 uA, Vy = 2.0 V | extracted core |
 | Y-to-X phase margin, common break | ≥ 55 deg | 60.9 deg | ss_3v0_125c, +200 uA, Vy = 1.2 V | extracted core |
 | lower tail loop phase margin | ≥ 45 deg | 69.4 deg | ff_3v6_m40c, 0 uA | extracted core |
 | upper tail loop phase margin | ≥ 45 deg | 51.0 deg | ff_3v6_m40c, 0 uA, Vy = 2.0 V | extracted core |
@@ -61,7 +61,7 @@ The large-signal path is the work beyond the specification (doc/design.rst, sect
 
 ![Vx and Iz after a full-scale reversal on the column bench, with and without the boost](doc/plots/column_change.png)
 
-The project adds further rows of its own from the design reviews and the runs. Power-up with ±200 uA already flowing settles within 3.73 us at every corner, with X at most 0.89 mV from Y at the end. The ac and loop benches take their operating point from a transient start and hold |Vx - Vy| there at 0.92 mV at worst. The band from 10 kHz to 1 MHz holds |Iz/Ix + 1| at 0.071 at worst (limit 0.1). Stretch figures that miss: the current gain peaks by up to 3.03 dB (limit 1 dB, 3.8 dB before the lower CG), |Iz/Ix + 1| up to 10 MHz reaches 0.67, IB at +200 uA reaches 323.1 uA at ff_3v6_m40c against a window of 260 to 320 uA, the idle IB moves by 2.4 % from 3.0 to 3.6 V (limit 1 %, 2.1 % before the column's own bias diodes), and THD is 0.30 %. The model's sweeps in Icarus Verilog and Verilator agree, and its testbench passes all 67 checks in both at every corner (project rows model_simulators_agree and model_testbench). The model carries neither X's inductance nor the boost. Met: residual and gain error over 30 mismatch samples (0.69 uA, 0.018 %) and the tail loops' step response (undershoot at most 5.2 %). The convey bench holds every row of the specification at the twelve crossings of 3.0 and 3.6 V, -40 and 125 C and typical, slow and fast transistors (`make convey-crossings`, doc/corners.rst), and the project rows function_hot_high_supply and gain_error_hot_high_supply keep the crossing of 3.6 V and 125 C in `make check`. The other crossings and the 200-sample runs in doc/corners.rst were made before the boost and the new input stage and have not been repeated. The open items are listed in `signoff/pending`. doc/design.rst gives the operating point, the loops, the large-signal path, the layout and the plots, doc/error_budget.rst the budget against the runs, doc/design_review.rst the review findings with their tests, and doc/failures.rst what went wrong on the way.
+The project adds further rows of its own from the design reviews and the runs. Power-up with ±200 uA already flowing settles within 3.73 us at every corner, with X at most 0.89 mV from Y at the end. The ac and loop benches take their operating point from a transient start and hold |Vx - Vy| there at 0.92 mV at worst. The band from 10 kHz to 1 MHz holds |Iz/Ix + 1| at 0.072 at worst (limit 0.1). Stretch figures that miss: the current gain peaks by up to 3.03 dB (limit 1 dB, 3.8 dB before the lower CG), |Iz/Ix + 1| up to 10 MHz reaches 0.67, IB at +200 uA reaches 323.1 uA at ff_3v6_m40c against a window of 260 to 320 uA, the idle IB moves by 2.4 % from 3.0 to 3.6 V (limit 1 %, 2.1 % before the column's own bias diodes), and THD is 0.30 %. The model's sweeps in Icarus Verilog and Verilator agree, and its testbench passes all 67 checks in both at every corner (project rows model_simulators_agree and model_testbench). The model carries neither X's inductance nor the boost. Met: residual and gain error over 30 mismatch samples (0.69 uA, 0.018 %) and the tail loops' step response (undershoot at most 5.2 %). The convey bench holds every row of the specification at the twelve crossings of 3.0 and 3.6 V, -40 and 125 C and typical, slow and fast transistors (`make convey-crossings`, doc/corners.rst), and the project rows function_hot_high_supply and gain_error_hot_high_supply keep the crossing of 3.6 V and 125 C in `make check`. The other crossings and the 200-sample runs in doc/corners.rst were made before the boost and the new input stage and have not been repeated. The open items are listed in `signoff/pending`. doc/design.rst gives the operating point, the loops, the large-signal path, the layout and the plots, doc/error_budget.rst the budget against the runs, doc/design_review.rst the review findings with their tests, and doc/failures.rst what went wrong on the way.
 
 ## Array of sixteen columns
 
