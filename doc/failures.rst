@@ -299,7 +299,7 @@ Boost conducting at rest with fast transistors at 3.6 V and 125 C
 - Attempts, each on working trees, with operating points at the twelve crossings and the boostloop or column bench at one corner:
 
   1. rppd resistors of 500 and 800 kOhm in series with the followers' outputs, each bypassed by a capacitor: both replicas saturated, but the resistors' own capacitance loaded the followers, and the S0A and S0B peaks after a 2 uA step at tt_3v3_27c rose from 0.095 and 0.112 V to 0.124 and 0.167 V; bypass capacitors four and nine times larger changed little. With 10 % more offset, to bring the straps at the fast hot crossings under 1 uA, the column charge error at ss_3v0_125c rose from 5.98 to 7.05 %.
-  2. Diode-connected PMOS devices in place of the resistors: the followers were as fast as before, but a diode's drop (0.56 to 1.09 V over the corners) does not fit between the two needs, and at the boost's half current at ss_3v0_m40c FA reached 2.69 V on a 3.0 V supply and FB fell to 0.16 V. The boostloop bench read a negative loop gain at 10 Hz on one polarity and 39.6 deg on the other.
+  2. Diode-connected PMOS devices in place of the resistors: the followers were as fast as before, but a diode's drop (0.56 to 1.09 V over the corners) does not fit between the two needs, and at the boost's half current at ss_3v0_m40c FA reached 2.69 V on a 3.0 V supply and FB fell to 0.16 V. The boostloop bench read a negative loop gain at 10 Hz on one polarity and 39.6 deg on the other. Under KLU the convey bench also found no operating point at ff, 3.6 V, 125 C and Vy = 2.0 V with this netlist (transient start stopped with a timestep too small).
   3. A 300 kOhm resistor on the NMOS side and a diode on the PMOS side: the boost loop read 42.0 deg at ss_3v0_m40c and +1.04 mA, against 48.0 deg before.
 - Fix: long followers, MSFA 1u/6u and MSFB 1u/8u, in strong inversion, whose overdrive grows where the shift is needed, as the mobility falls when hot. A 10 um MIM from each follower's gate to its output keeps the follower out of the FVF loop at high frequency. MF1A keeps at least 0.34 V and MF1B 0.41 V over the twelve crossings, the S0A and S0B peaks are 0.086 and 0.111 V at tt_3v3_27c, and the boost loop reads 50.2 deg at ss_3v0_m40c. At the ends of the sweep with fast transistors at 125 C the detectors still carry their designed edge current, and the straps carry up to 1.7 uA there (doc/corners.rst). The rows function_hot_high_supply and gain_error_hot_high_supply keep the crossing in ``make check``.
 
